@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# Makefile     build, test and sign off the COBRIL library
+# ----------------------------------------------------------------------------
+
+export PDK       := ihp-sg13g2
+export PDK_ROOT  ?= /opt/pdk
+TCLSH            ?= tclsh
+MAGIC            ?= magic
+MAGICRC          := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+BUILD            := build
+CELLS            := guard_ring npn_array
+CONFIGS          := $(wildcard signoff/*.toml)
+CONFIGS          := $(filter-out %.limits.toml,$(CONFIGS))
+
+GDS              := $(CELLS:%=$(BUILD)/gds/%.gds)
+LAYOUT_SOURCES   := layout/lib.tcl layout/run.tcl layout/guard_ring.tcl
+
+# ---- build -----------------------------------------------------------------
+
+.PHONY: all test signoff clean
+
+all: $(GDS) netlists
+
+$(BUILD)/gds/%.gds: layout/%.tcl $(LAYOUT_SOURCES)
+	@mkdir -p $(BUILD)/magic/$* $(BUILD)/gds
+	cd $(BUILD)/magic/$* && COBRIL_CELL=$* COBRIL_OUT=$(CURDIR)/$(BUILD)/gds \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/run.tcl \
+	    > $(CURDIR)/$(BUILD)/magic/$*.log 2>&1 \
+	    || { grep -A6 '^error' $(CURDIR)/$(BUILD)/magic/$*.log; exit 1; }
+	@test -s $@
+
+# ---- netlists --------------------------------------------------------------
+
+.PHONY: netlists
+netlists: cells/npn_array.spice
+	$(TCLSH) cells/npn_array.tcl > $(BUILD)/npn_array.spice
+	cmp -s $(BUILD)/npn_array.spice cells/npn_array.spice \
+	    || { echo "cells/npn_array.spice differs from its generator"; exit 1; }
+
+# ---- tests and sign-off ----------------------------------------------------
+
+test: all
+	$(TCLSH) tests/all.tcl
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf $(BUILD)
