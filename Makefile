@@ -4,6 +4,7 @@
 
 export PDK       := ihp-sg13g2
 export PDK_ROOT  ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
 TCLSH            ?= tclsh
 MAGIC            ?= magic
 MAGICRC          := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -18,7 +19,7 @@ LAYOUT_SOURCES   := layout/lib.tcl layout/run.tcl layout/guard_ring.tcl
 
 # ---- build -----------------------------------------------------------------
 
-.PHONY: all test signoff clean
+.PHONY: all test check-rings signoff clean
 
 all: $(GDS) netlists
 
@@ -34,6 +35,7 @@ $(BUILD)/gds/%.gds: layout/%.tcl $(LAYOUT_SOURCES)
 
 .PHONY: netlists
 netlists: cells/npn_array.spice
+	@mkdir -p $(BUILD)
 	$(TCLSH) cells/npn_array.tcl > $(BUILD)/npn_array.spice
 	cmp -s $(BUILD)/npn_array.spice cells/npn_array.spice \
 	    || { echo "cells/npn_array.spice differs from its generator"; exit 1; }
@@ -42,6 +44,10 @@ netlists: cells/npn_array.spice
 
 test: all
 	$(TCLSH) tests/all.tcl
+
+check-rings: $(GDS)
+	$(PYTHON_EXE) check/rings.py $(BUILD)/gds/guard_ring.gds guard_ring vss
+	$(PYTHON_EXE) check/rings.py $(BUILD)/gds/npn_array.gds npn_array vss
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * guard_ring.spice     closed pSD substrate ring tied to its port
 * ---------------------------------------------------------------------------
+* The ring holds no device. Its tie diffusion is a wire to the substrate.
 
 .subckt guard_ring vss
-XT1 vss vss ptap1
 .ends guard_ring

@@ -58,8 +58,8 @@ proc guard_ring::draw {name params} {
     lassign [outer $params] ox1 oy1 ox2 oy2
     set width [dict get $params width]
 
-    # cut strip centred in the ring
-    set inset [expr {($width - 0.34) / 2.0}]
+    # contacts across the whole width of the ring
+    set inset 0.10
     set sides [list \
         [list $ox1 $oy1 $ox2 $y1] \
         [list $ox1 $y2  $ox2 $oy2] \

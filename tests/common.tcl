@@ -22,3 +22,37 @@ proc failure {script} {
 proc count_of {rows kind} {
     return [lindex [npn_array::centroid $rows $kind] 0]
 }
+
+# ---- built layouts ---------------------------------------------------------
+
+set python_exe [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+set cases      [file join $build tests]
+set guard      [file join $build gds guard_ring.gds]
+set array      [file join $build gds npn_array.gds]
+file mkdir $cases
+
+# exit status and output of a Python script, -1 when it cannot start
+proc run_python {args} {
+    global python_exe
+    if {[catch {exec $python_exe {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return [list -1 $output]
+        }
+        regsub {\n?child process exited abnormally$} $output {} output
+        return [list [lindex $code 2] $output]
+    }
+    return [list 0 $output]
+}
+
+proc plant {source name mode args} {
+    global root cases
+    set target [file join $cases $name.gds]
+    file delete $target
+    lassign [run_python [file join $root tests cases plant_ring.py] \
+        $source $target $mode {*}$args] status output
+    if {$status != 0} {
+        error "planting $name failed: $output"
+    }
+    return $target
+}

@@ -1,0 +1,187 @@
+# ----------------------------------------------------------------------------
+# tc_mismatch.tcl     box TC of the bandgap core under npn mismatch
+# ----------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+set root [file normalize [file join $here .. ..]]
+set out [file join $root build review tc_mismatch]
+set channel [open [file join $here tc_mismatch.sp]]
+set deck_text [read $channel]
+close $channel
+
+set samples   40
+set tc_limit  50
+set r2_low    14000.0
+set r2_high   19000.0
+set r2_step   10.0
+
+set env(PDK) ihp-sg13g2
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+set env(OMP_NUM_THREADS) 1
+set spiceinit [file join $env(PDK_ROOT) $env(PDK) libs.tech ngspice .spiceinit]
+
+# ---- one ngspice run -------------------------------------------------------
+
+# rows of the last two columns of a wrdata file
+proc read_columns {path} {
+    set rows {}
+    set channel [open $path]
+    while {[gets $channel line] >= 0} {
+        if {[llength $line] >= 2} {
+            lappend rows [lrange $line end-1 end]
+        }
+    }
+    close $channel
+    return $rows
+}
+
+# Returns a dict with vref27, vmin, vmax, vmean, tilt and tc in ppm/K.
+proc run_deck {name library seed r2} {
+    global out deck_text spiceinit
+    set dir [file join $out $name]
+    file delete -force $dir
+    file mkdir $dir
+    file copy $spiceinit [file join $dir .spiceinit]
+
+    set text $deck_text
+    regsub -line {^\.lib cornerHBT\.lib .*$} $text ".lib cornerHBT.lib $library" text
+    regsub -line {^\.option seed=.*$} $text ".option seed=$seed" text
+    regsub -line {^\.param r2 = .*$} $text ".param r2 = $r2" text
+    set channel [open [file join $dir tc_mismatch.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set previous [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b tc_mismatch.sp >& ngspice.log}]
+    cd $previous
+    if {$failed || ![file exists [file join $dir vref_temp.txt]]} {
+        error "$name: ngspice failed, see [file join $dir ngspice.log]"
+    }
+
+    set vref27 [lindex [read_columns [file join $dir vref_27c.txt]] 0 1]
+    set rows [read_columns [file join $dir vref_temp.txt]]
+    if {[llength $rows] != 34 || [lindex $rows 0 0] != -40 || [lindex $rows end 0] != 125} {
+        error "$name: temperature sweep incomplete, see [file join $dir ngspice.log]"
+    }
+    set curve {}
+    foreach row $rows {
+        lappend curve [lindex $row 1]
+    }
+    set vmin [tcl::mathfunc::min {*}$curve]
+    set vmax [tcl::mathfunc::max {*}$curve]
+    if {$vmin < 1.0} {
+        error "$name: Vref(T) off the operating branch (min $vmin V)"
+    }
+    set vmean [expr {[tcl::mathop::+ {*}$curve] / [llength $curve]}]
+    set tilt [expr {[lindex $curve end] - [lindex $curve 0]}]
+    set tc [expr {($vmax - $vmin) / ($vmean * 165.0) * 1e6}]
+    return [dict create vref27 $vref27 vmin $vmin vmax $vmax vmean $vmean \
+        tilt $tilt tc $tc]
+}
+
+proc nominal_tc {r2} {
+    return [dict get [run_deck [format "nominal_r2_%.0f" $r2] hbt_typ 1 $r2] tc]
+}
+
+proc statistics {values} {
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / $count}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+}
+
+# ---- R2 for the least box TC -----------------------------------------------
+# Golden-section search on the typical models, then the nearest 10 Ohm.
+
+file delete -force $out
+file mkdir $out
+puts "tc_mismatch  [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}]"
+regexp {ngspice-\S+} [exec ngspice -v] version
+puts "$version, PDK_ROOT $env(PDK_ROOT)"
+
+set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+set low $r2_low
+set high $r2_high
+set left [expr {$high - $ratio * ($high - $low)}]
+set right [expr {$low + $ratio * ($high - $low)}]
+set tc_left [nominal_tc $left]
+set tc_right [nominal_tc $right]
+while {$high - $low > $r2_step} {
+    if {$tc_left < $tc_right} {
+        set high $right
+        set right $left
+        set tc_right $tc_left
+        set left [expr {$high - $ratio * ($high - $low)}]
+        set tc_left [nominal_tc $left]
+    } else {
+        set low $left
+        set left $right
+        set tc_left $tc_right
+        set right [expr {$low + $ratio * ($high - $low)}]
+        set tc_right [nominal_tc $right]
+    }
+}
+set r2 [expr {round(($low + $high) / 2.0 / $r2_step) * $r2_step}]
+set typical [run_deck typical hbt_typ 1 $r2]
+
+# ---- mismatch samples ------------------------------------------------------
+
+set vref_list {}
+set tilt_list {}
+set tc_list {}
+set over {}
+set sample_file [open [file join $out samples.txt] w]
+puts $sample_file [format "%-6s %12s %10s %10s" seed vref_27c_V tilt_mV tc_ppm_K]
+for {set seed 1} {$seed <= $samples} {incr seed} {
+    set result [run_deck [format "seed_%02d" $seed] hbt_typ_mismatch $seed $r2]
+    dict with result {
+        lappend vref_list $vref27
+        lappend tilt_list $tilt
+        lappend tc_list $tc
+        if {$tc > $tc_limit} {
+            lappend over $seed
+        }
+        puts $sample_file [format "%-6d %12.5f %10.2f %10.1f" \
+            $seed $vref27 [expr {$tilt * 1e3}] $tc]
+    }
+}
+close $sample_file
+
+# ---- summary ---------------------------------------------------------------
+
+lassign [statistics $vref_list] vref_mean vref_sigma
+lassign [statistics $tilt_list] tilt_mean tilt_sigma
+set rule [string repeat - 62]
+
+puts ""
+puts "typical (hbt_typ), R1 = R3 = 45k, R4 = 41k, R5 = 220k"
+puts $rule
+puts [format "%-40s %12.0f Ohm" "R2 for the least box TC" $r2]
+puts [format "%-40s %12.5f V" "Vref at 27 C" [dict get $typical vref27]]
+puts [format "%-40s %12.2f mV" "Vref(125 C) - Vref(-40 C)" [expr {[dict get $typical tilt] * 1e3}]]
+puts [format "%-40s %12.2f mV" "Vref max - min, -40 to 125 C" \
+    [expr {([dict get $typical vmax] - [dict get $typical vmin]) * 1e3}]]
+puts [format "%-40s %12.2f ppm/K" "box TC" [dict get $typical tc]]
+
+puts ""
+puts "mismatch (hbt_typ_mismatch), seeds 1 to $samples"
+puts $rule
+puts [format "%-40s %12.5f V" "Vref at 27 C, mean" $vref_mean]
+puts [format "%-40s %12.2f mV" "Vref at 27 C, sigma" [expr {$vref_sigma * 1e3}]]
+puts [format "%-40s %12.5f V" "Vref at 27 C, min" [tcl::mathfunc::min {*}$vref_list]]
+puts [format "%-40s %12.5f V" "Vref at 27 C, max" [tcl::mathfunc::max {*}$vref_list]]
+puts [format "%-40s %12.2f mV" "tilt, mean" [expr {$tilt_mean * 1e3}]]
+puts [format "%-40s %12.2f mV" "tilt, sigma" [expr {$tilt_sigma * 1e3}]]
+set worst [tcl::mathfunc::max {*}$tc_list]
+puts [format "%-40s %12.1f ppm/K (seed %d)" "box TC, worst" $worst \
+    [expr {[lsearch -exact $tc_list $worst] + 1}]]
+puts [format "%-40s %8d of %d" "box TC above $tc_limit ppm/K" [llength $over] $samples]
+puts [format "%-40s %12s" "seeds above the limit" [join $over ,]]
+puts ""
+puts "samples: [file join $out samples.txt]"

@@ -1,0 +1,143 @@
+==========================
+COBRIL design review table
+==========================
+
+1 First review
+==============
+
+The plan was reviewed once before design work. Each finding is listed below
+with its failing case, severity, the fix taken into the plan and the test or
+run that covers it. A row whose covering test belongs to a part that is not
+built yet says so, and that part stays on the open list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - Vref leaves the 1.18 to 1.30 V window in a 40-seed run (tt, 27 C)
+       with a single-unit Q1, because every npn13G2 instance has its own
+       10 % saturation-current spread and the offset gain to Vref is 12.
+     - high
+     - Q1 of four units and Q2 of 32 in a 6 x 6 common centroid inside an
+       8 x 8 dummy ring. Amplifier offset sigma at most 1 mV.
+     - npn_dvbe_sigma on the extracted npn_array (1.27 mV against 2.0 mV,
+       ``signoff run signoff/primitives.toml``). The 40-seed run of the
+       ideal-amplifier core and vref_mc come with the sizing study and the
+       bandgap.
+     - array built and met; core run and vref_mc not built yet
+   * - 2
+     - Keff taken from the ideal (kT/q) ln 8 misses the box optimum, because
+       the model's dVBE is 2.5 % high at 27 C and 4.2 % at 125 C.
+     - high
+     - The sizing script takes dVBE(T) from a two-device simulation and sets
+       Keff within 2 % of the simulated optimum.
+     - A sizing-script test that Keff lies within 1 % of the box optimum of
+       an ideal-amplifier run.
+     - not built yet (sizing study)
+   * - 3
+     - A Miller capacitor from Vref to the pass gate ties the gate to Vref,
+       so the PSRR at 1 kHz cannot exceed the loop gain (about 46 dB).
+     - high
+     - Current-buffer compensation into the NMOS cascode source, or a
+       capacitor from the pass gate to VDD as fallback.
+     - psrr bench at every corner, compared once with the PSRR formula of
+       the plan.
+     - not built yet (bandgap_amp)
+   * - 4
+     - A start-up that senses the core voltage leaves a stable state at
+       -40 C with the core at 0.52 V under a -0.1 mV amplifier offset.
+     - high
+     - Sense the core branch current with an npn13G2 copying Q1 and release
+       above one third of nominal.
+     - startup bench over temperature, and the crossing run with three-sigma
+       adverse offsets.
+     - not built yet (bandgap_startup)
+   * - 5
+     - A supply ramp can start the block without any start-up, so a ramp
+       alone cannot catch an open start-up.
+     - medium
+     - The startup bench adds a forced zero state (.ic without uic on the
+       pass gate, bias nets and core), with those nets labelled.
+     - the startup_open fault entry, and a recorded forced run with the fault
+       that stays near 0 uA.
+     - not built yet (bandgap_startup)
+   * - 6
+     - A plain deck cannot cut a net of the extracted netlist, so the
+       loop-gain probe cannot be placed.
+     - high
+     - A command bench that writes its own deck and moves the pass device's
+       gate onto the probe. Inner nets are labelled.
+     - tests of the probe-insertion script, and the probe against an ideal
+       two-pole loop of known phase margin.
+     - not built yet (loop bench)
+   * - 7
+     - A MOS dummy with only its gate tied is kept by LVS and reported as an
+       extra device.
+     - medium
+     - Every dummy has its first three terminals on one rail, or goes into
+       the schematic.
+     - LVS of npn_array, whose 28 dummies have collector, base and emitter
+       on vss and are dropped (``signoff run signoff/primitives.toml``). LVS
+       of mos_pair, cascode_mirror and bandgap comes with those cells.
+     - npn dummies met; MOS cells not built yet
+   * - 8
+     - Bias outputs copied from the pass current depend on the Vref load
+       (0.89 uA unloaded, 2.1 uA with 100 kOhm on Vref).
+     - medium
+     - A voltage-to-current converter from Vref over rppd feeds cascoded
+       mirrors.
+     - mirror bench with Vref unloaded and loaded.
+     - not built yet (bias_mirror)
+   * - 9
+     - The centroid check cannot group series resistor units, because each
+       unit touches a different pair of nets.
+     - medium
+     - Merge series units into chains through inner nets before grouping.
+     - centroid-check tests with a series chain and a permuted chain.
+     - not built yet (centroid check)
+   * - 10
+     - A series output filter against the 1 MOhm load moves the pin by far
+       more than the window allows (1.127 V with 100 kOhm).
+     - medium
+     - No series resistor in the output. A filter capacitor only on the core
+       node, with its pole three times above the crossover.
+     - loop bench with the filter in place, and vref_27c.
+     - not built yet (bandgap)
+   * - 11
+     - Following the plan's input naming at the first stage makes the loop
+       positive, because the PMOS pass device inverts once more.
+     - low
+     - The R3/R2 side goes to the non-inverting input of the first stage.
+     - dc and startup benches.
+     - not built yet (bandgap_amp)
+   * - 12
+     - A self-biased cascode load cannot sit at the pass-gate level, and its
+       output resistance falls by two orders.
+     - low
+     - Wide-swing cascode bias for the load.
+     - operating-point check of the amplifier at every corner, and the psrr
+       bench.
+     - not built yet (bandgap_amp)
+   * - 13
+     - Each Q2 unit runs near 0.1 uA with VBE about 0.6 V at 27 C, below the
+       0.65 V from which the PDK states its model valid.
+     - low
+     - None within the 40 uA budget. The datasheet and the sizing script
+       state it.
+     - The npn_array datasheet states it (section 1.4 of the primitives
+       datasheet). The sizing script's statement comes with the study.
+     - datasheet done; sizing study not built yet
+   * - 14
+     - The bipolar saturation-current corner moves the zero-TC Keff itself
+       (10.7 ppm/K at tt, 41 ppm/K at hbt wcs with res bcs).
+     - information
+     - None needed yet. The crossing run is kept and recorded.
+     - the crossing run outside CI.
+     - not run yet

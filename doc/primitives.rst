@@ -1,0 +1,128 @@
+==========================
+COBRIL matched primitives
+==========================
+
+1 npn_array
+===========
+
+npn_array is an 8 x 8 array of the PDK's npn13G2 cell (one emitter of
+0.07 x 0.90 um each) inside a closed substrate guard ring. The inner 6 x 6
+core holds Q1 (four units) and Q2 (32 units) in common centroid, so that the
+current density ratio J1/J2 is 8 at equal group currents. The outer ring of
+28 units are dummies with collector, base and emitter on vss. Q1 and Q2 are
+diode-connected, with collector tied to base and the emitter on vss, as the
+bandgap core uses them.
+
+1.1 Ports
+---------
+
+The ports are listed in schematic order.
+
+======  ========  ========================================================
+port    layer     function
+======  ========  ========================================================
+q1      Metal3    collector and base of the four Q1 units
+q2      Metal3    collector and base of the 32 Q2 units
+vss     Metal1    emitters, dummies and the substrate guard ring
+======  ========  ========================================================
+
+1.2 Array map
+-------------
+
+The map below is drawn from the top row down (1 is Q1, 2 is Q2, D a dummy).
+Q1 takes the four core places nearest the centre, in pairs mirrored through
+it, so Q1, Q2 and the dummy ring share one centroid.
+
+.. code-block:: text
+
+   DDDDDDDD
+   D222222D
+   D222222D
+   D221122D
+   D221122D
+   D222222D
+   D222222D
+   DDDDDDDD
+
+Units are placed at a pitch of 6.70 um in x and 7.11 um in y, the outline of
+the npn13G2 cell's own pSD. Every unit has the same orientation. Each row of
+emitters is joined by one Metal2 strap that spans the whole array, so the Q1
+and Q2 emitter straps are of equal length, and every strap is tied to the
+guard ring at both ends. Note that extraction gives the npn13G2 wiring no
+resistance, so this symmetry is held by construction. Collector and base of
+each active unit are tied by a Metal1 link and taken up to one Metal3 track
+per column (q1 to the left of the unit, q2 to the right). The q2 tracks meet
+above the ring and the q1 tracks below it.
+
+The generator takes the core size (2 to 8) and the Q1 count. A Q1 count that
+cannot be placed in mirrored pairs about the centre (an odd count in an even
+core) is refused, as is a core with no Q2 left.
+
+1.3 Size
+--------
+
+The cell measures 56.46 x 62.88 um, 3550 um2 as signoff reports it
+(``npn_array.area_um2`` of ``signoff run signoff/primitives.toml``).
+
+1.4 Delta-VBE
+-------------
+
+The npn bench drives 3 uA into q1 and into q2 and prints
+dVBE = VBE(Q1) - VBE(Q2). The figures below come from
+``signoff run signoff/primitives.toml`` on the extracted netlist
+(2026-12-25), each corner at 27 C, and the sigma from 40 mismatch samples
+at tt.
+
+===========================  =========  ============  ========
+figure                       result     limit         unit
+===========================  =========  ============  ========
+dVBE, tt                     55.06      52 to 58      mV
+dVBE, ss_wcs                 55.06      52 to 58      mV
+dVBE, ff_bcs                 55.05      52 to 58      mV
+dVBE, sf and fs              55.06      52 to 58      mV
+dVBE sigma, 40 samples, tt   1.27       at most 2.0   mV
+===========================  =========  ============  ========
+
+The ideal value (kT/q) ln 8 is 53.76 mV at 27 C. The simulated dVBE is
+2.4 % above it because of the model's emission coefficient, so designs take
+dVBE from simulation. The PDK gives every npn13G2 instance its own 10 %
+saturation-current spread, so Q1 alone has 10 %/sqrt(4) and Q2 has
+10 %/sqrt(32). With kT/q = 25.85 mV this gives 1.29 mV and 0.46 mV, or
+1.37 mV together, which the 40-sample sigma of 1.27 mV agrees with (the
+sampling error of a 40-sample sigma is about 11 %).
+
+Note that at 3 uA each Q2 unit runs near 0.1 uA with VBE about 0.6 V at
+27 C, below the 0.65 V from which the PDK states its npn13G2 model valid.
+
+2 guard_ring
+============
+
+guard_ring is a closed ring of p+ substrate tie (Activ, pSD and a row of
+contacts under Metal1) around a given box, tied to its port. The cell that
+is signed off on its own surrounds an empty 10 x 10 um box with a 1.0 um
+ring. npn_array places its own instance around the array.
+
+===========  ========  =============================================
+port         layer     function
+===========  ========  =============================================
+vss          Metal1    substrate tie
+===========  ========  =============================================
+
+The generator takes the inner box (at least 1 um on each side), the ring
+width (0.6 to 5.0 um, on the 5 nm grid) and the port name. The standalone
+cell measures 12.06 x 12.06 um, 145 um2 (``guard_ring.area_um2`` of the
+same run).
+
+signoff cannot compare a cell with no device in LVS, so the LVS item of the
+standalone guard_ring stays open with a reason that starts with 'tool:'.
+The library's ring check stands in for it and confirms that the ring is one
+closed, contacted loop tied to vss.
+
+3 Sign-off
+==========
+
+Both cells are clean in the PDK's KLayout DRC deck, npn_array matches its
+schematic in LVS, and both give extracted netlists, in
+``signoff run signoff/primitives.toml`` (2026-12-25, verdict SIGNOFF OPEN,
+because mos_pair, cascode_mirror and the standalone guard_ring LVS are still
+open).

@@ -1,0 +1,55 @@
+# COBRIL
+
+COBRIL (Centroid-Oriented Bandgap Reference and Integrated Layout library) is
+a library of matched analog layout primitives for the IHP SG13G2 PDK, and of
+the blocks built from them: a 3.3 V bandgap reference and a 1 uA bias
+distribution. Every cell is drawn by a Magic Tcl generator, has a
+hand-written SPICE schematic, and is signed off on its extracted netlist.
+
+## 1 Set-up
+
+Two commands build and test the library from a clean checkout.
+
+    make          # every layout (build/gds) and netlist from source
+    make test     # the tcltest suite, closing with 'N passed, N failed'
+
+`make signoff` runs `signoff run` on each configuration in signoff/. Only a
+run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is on the open list in signoff/pending, which
+must be empty before a release.
+
+The tools below must be on the PATH. The PDK is read from `$PDK_ROOT`
+(default /opt/pdk), and the Makefile sets `PDK=ihp-sg13g2`.
+
+| tool | used for |
+|---|---|
+| Magic 8.3 | layout generators, extraction inside signoff |
+| KLayout 0.30 with its Python module (`$PYTHON_EXE`) | ring check and layout tests |
+| ngspice 45 | benches |
+| tclsh 8.6 with tcltest | tests and netlist generators |
+| signoff | DRC, LVS, extraction and the specification over corners and mismatch |
+
+## 2 Cells
+
+The cells built so far are listed below. Their datasheet is
+doc/primitives.rst.
+
+| cell | contents | configuration |
+|---|---|---|
+| npn_array | 8 x 8 npn13G2 array: Q1 (4 units) and Q2 (32 units) in common centroid inside 28 dummies, in a substrate guard ring | signoff/primitives.toml |
+| guard_ring | closed pSD substrate ring tied to vss | signoff/primitives.toml |
+
+## 3 Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | SPICE schematics, one subcircuit per file |
+| layout/ | Magic Tcl generators, one cell per file, and shared procedures |
+| bench/ | ngspice benches, one folder per configuration |
+| check/ | the library's own layout checks |
+| signoff/ | configurations, copies of the locked specification, open items |
+| tests/ | tcltest suites, test inputs (cases/), planted faults (faults/) |
+| doc/ | datasheets and the design review table |
+
+The locked specification is copied from the shared lock with
+`rsync -rl --exclude pending ../shared/lock/ .` and is never edited here.
