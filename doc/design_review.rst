@@ -141,3 +141,76 @@ built yet says so, and that part stays on the open list (signoff/pending).
      - None needed yet. The crossing run is kept and recorded.
      - the crossing run outside CI.
      - not run yet
+
+2 Second review
+===============
+
+A second reading of the plan and the specification raised the cases below.
+Each was tested by the shortest simulation that could show it, where a part
+exists to simulate. For a part that is not built yet, the rule is recorded
+here and in the reason of its open item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 26 24 20
+
+   * - No.
+     - Case
+     - Finding
+     - Rule taken
+     - State
+   * - 1
+     - npn saturation-current mismatch tilts Vref(T) in proportion to
+       absolute temperature, and the tempco bench runs no mismatch, so
+       tc_box can pass while mismatched parts fail 50 ppm/K.
+     - Holds. An ideal-amplifier core with the PDK's npn13G2 mismatch
+       (tt, R2 at its box optimum of 16.47 kOhm, 7.1 ppm/K without
+       mismatch) gave a Vref sigma of 12.8 mV at 27 C, a tilt sigma of
+       7.4 mV from -40 to 125 C, and 6 of 40 samples above 50 ppm/K, the
+       worst at 96 ppm/K (``tclsh design/review/tc_mismatch.tcl``,
+       2026-12-25). The tilt follows the 27 C error of each sample. A
+       first-order estimate from the 5 % and 1.77 % saturation-current
+       sigmas of Q1 and Q2 gives 12.7 mV and 7.0 mV, and about 14.5 % of
+       samples above the limit, so the case is worse than stated (10.7 mV,
+       5.9 mV and 9 %).
+     - The tempco bench must run 40 mismatch samples at 50 ppm/K as a row
+       of the project's bandgap configuration, and the core needs either a
+       larger Q1 or a Keff trim to pass it.
+     - still open, listed under bandgap:spec:tc_box
+   * - 2
+     - With the fallback compensation (a capacitor from the pass gate to
+       VDD) and a start-up that drives the core, the amplifier has no bias
+       while the pass device is off, so the gate cannot be discharged.
+     - Not simulated, because the amplifier is not built. The reasoning
+       holds for any self-biased amplifier whose only bias is the pass
+       replica.
+     - In the fallback, the start-up also feeds the amplifier's bias
+       mirror and releases it only once the pass replica carries the bias.
+     - not built yet, listed under bandgap:spec:zero_state
+   * - 3
+     - The start-up sense npn13G2 can see about twice its
+       collector-emitter rating, and no bench checks device voltages.
+     - The PDK's npn13G2 model states a maximum collector-emitter voltage
+       of 1.6 V, against a collector near VDD (3.0 to 3.6 V) with a plain
+       pull-up. Not simulated, because the start-up is not built.
+     - An sg13_hv_nmos cascode above the sense collector, and the peak VCE
+       printed in both start-up transients.
+     - not built yet, listed under cobril:cell:bandgap_startup
+   * - 4
+     - The loop probe moves only the pass device's gate, while the replica
+       that biases the amplifier sits on the same net, so the replica loop
+       bypasses the probe.
+     - Not simulated, because the amplifier and the loop bench are not
+       built.
+     - The loop script moves the gates of the pass device and its replica
+       together onto the probe, and is tested on a netlist with both.
+     - not built yet, listed under bandgap:spec:phase_margin
+   * - 5
+     - The bias distribution is tested at one operating point, so neither
+       a zero-current start nor the output compliance is checked.
+     - Not simulated, because bias_mirror is not built.
+     - The converter amplifier gets a defined bias and a start-up, and the
+       mirror bench takes the outputs after a forced-zero start, at 0.6 V
+       and at VDD - 0.6 V, printing the worst.
+     - not built yet, listed under bias:spec:iout_low, bias:spec:iout_high
+       and cobril:cell:bias_mirror

@@ -146,4 +146,28 @@ test roles-usage {a call without a cell name cannot run} -body {
     list $status $output
 } -result {2 {usage: npn_roles.py GDS CELL}}
 
+# ---- emitter straps --------------------------------------------------------
+
+# The ring's outer edge lies 3.35 + 0.40 + 1.00 um outside the outer unit
+# centres, so every strap runs from -4.75 to 46.90 + 4.75 = 51.65 um.
+test straps-equal {one Metal2 strap per row, all of one length, ring to ring} -body {
+    lassign [run_python [file join $root tests cases strap_lengths.py] $array npn_array] \
+        status output
+    set lines [split $output \n]
+    set bad {}
+    for {set row 0} {$row < 8} {incr row} {
+        set want [format "%.3f -4.750 51.650 56.400" [expr {$row * 7.11 - 0.785}]]
+        if {[lindex $lines $row] ne $want} {
+            lappend bad "row $row: [lindex $lines $row]"
+        }
+    }
+    list $status [lindex $lines end] $bad
+} -result {0 {straps 8} {}}
+
+test straps-missing {a missing GDS stops the strap listing} -body {
+    lassign [run_python [file join $root tests cases strap_lengths.py] \
+        [file join $cases none.gds] npn_array] status output
+    list $status [string match {strap_lengths: cannot read *} $output]
+} -result {2 1}
+
 cleanupTests
