@@ -14,12 +14,7 @@ namespace eval guard_ring {
 
 proc guard_ring::params {args} {
     variable defaults
-    set params [dict merge $defaults $args]
-    foreach key [dict keys $params] {
-        if {![dict exists $defaults $key]} {
-            error "guard_ring has no parameter '$key'"
-        }
-    }
+    set params [cobril::merge_params guard_ring $defaults $args]
 
     # one cut row needs 0.30 um of Activ, and wider rings stay cheap
     cobril::require_length width [dict get $params width] 0.6 5.0

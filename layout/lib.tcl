@@ -23,7 +23,19 @@ proc cobril::require_kit {kit} {
     return $root
 }
 
-# ---- numbers ---------------------------------------------------------------
+# ---- parameters ------------------------------------------------------------
+
+proc cobril::merge_params {cell defaults given} {
+    if {[llength $given] % 2 != 0} {
+        error "$cell parameters must come in name and value pairs, got '$given'"
+    }
+    foreach key [dict keys $given] {
+        if {![dict exists $defaults $key]} {
+            error "$cell has no parameter '$key'"
+        }
+    }
+    return [dict merge $defaults $given]
+}
 
 proc cobril::require_int {name value low high} {
     if {![string is integer -strict $value]} {

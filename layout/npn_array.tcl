@@ -27,12 +27,7 @@ namespace eval npn_array {
 
 proc npn_array::params {args} {
     variable defaults
-    set params [dict merge $defaults $args]
-    foreach key [dict keys $params] {
-        if {![dict exists $defaults $key]} {
-            error "npn_array has no parameter '$key'"
-        }
-    }
+    set params [cobril::merge_params npn_array $defaults $args]
     set core [cobril::require_int core [dict get $params core] 2 8]
     cobril::require_int q1 [dict get $params q1] 1 [expr {$core * $core - 1}]
     cobril::require_length ring [dict get $params ring] 0.6 5.0

@@ -69,4 +69,8 @@ test unknown {an unknown parameter fails} -body {
     failure { guard_ring::params gap 1 }
 } -result {guard_ring has no parameter 'gap'}
 
+test odd-pairs {a parameter without its value fails} -body {
+    failure { guard_ring::params width }
+} -result {guard_ring parameters must come in name and value pairs, got 'width'}
+
 cleanupTests
