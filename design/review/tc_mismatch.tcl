@@ -5,6 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 set out [file join $root build review tc_mismatch]
+source [file join $here tc_lib.tcl]
 set channel [open [file join $here tc_mismatch.sp]]
 set deck_text [read $channel]
 close $channel
@@ -24,23 +25,11 @@ set spiceinit [file join $env(PDK_ROOT) $env(PDK) libs.tech ngspice .spiceinit]
 
 # ---- one ngspice run -------------------------------------------------------
 
-# rows of the last two columns of a wrdata file
-proc read_columns {path} {
-    set rows {}
-    set channel [open $path]
-    while {[gets $channel line] >= 0} {
-        if {[llength $line] >= 2} {
-            lappend rows [lrange $line end-1 end]
-        }
-    }
-    close $channel
-    return $rows
-}
-
 # Returns a dict with vref27, vmin, vmax, vmean, tilt and tc in ppm/K.
 proc run_deck {name library seed r2} {
     global out deck_text spiceinit
     set dir [file join $out $name]
+    set log [file join $dir ngspice.log]
     file delete -force $dir
     file mkdir $dir
     file copy $spiceinit [file join $dir .spiceinit]
@@ -58,42 +47,17 @@ proc run_deck {name library seed r2} {
     set failed [catch {exec ngspice -b tc_mismatch.sp >& ngspice.log}]
     cd $previous
     if {$failed || ![file exists [file join $dir vref_temp.txt]]} {
-        error "$name: ngspice failed, see [file join $dir ngspice.log]"
+        error "$name: ngspice failed, see $log"
     }
 
-    set vref27 [lindex [read_columns [file join $dir vref_27c.txt]] 0 1]
-    set rows [read_columns [file join $dir vref_temp.txt]]
-    if {[llength $rows] != 34 || [lindex $rows 0 0] != -40 || [lindex $rows end 0] != 125} {
-        error "$name: temperature sweep incomplete, see [file join $dir ngspice.log]"
+    if {[catch {tc_mismatch::read_run $dir} result]} {
+        error "$name: $result, see $log"
     }
-    set curve {}
-    foreach row $rows {
-        lappend curve [lindex $row 1]
-    }
-    set vmin [tcl::mathfunc::min {*}$curve]
-    set vmax [tcl::mathfunc::max {*}$curve]
-    if {$vmin < 1.0} {
-        error "$name: Vref(T) off the operating branch (min $vmin V)"
-    }
-    set vmean [expr {[tcl::mathop::+ {*}$curve] / [llength $curve]}]
-    set tilt [expr {[lindex $curve end] - [lindex $curve 0]}]
-    set tc [expr {($vmax - $vmin) / ($vmean * 165.0) * 1e6}]
-    return [dict create vref27 $vref27 vmin $vmin vmax $vmax vmean $vmean \
-        tilt $tilt tc $tc]
+    return $result
 }
 
 proc nominal_tc {r2} {
     return [dict get [run_deck [format "nominal_r2_%.0f" $r2] hbt_typ 1 $r2] tc]
-}
-
-proc statistics {values} {
-    set count [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / $count}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
 }
 
 # ---- R2 for the least box TC -----------------------------------------------
@@ -135,7 +99,6 @@ set typical [run_deck typical hbt_typ 1 $r2]
 set vref_list {}
 set tilt_list {}
 set tc_list {}
-set over {}
 set sample_file [open [file join $out samples.txt] w]
 puts $sample_file [format "%-6s %12s %10s %10s" seed vref_27c_V tilt_mV tc_ppm_K]
 for {set seed 1} {$seed <= $samples} {incr seed} {
@@ -144,9 +107,6 @@ for {set seed 1} {$seed <= $samples} {incr seed} {
         lappend vref_list $vref27
         lappend tilt_list $tilt
         lappend tc_list $tc
-        if {$tc > $tc_limit} {
-            lappend over $seed
-        }
         puts $sample_file [format "%-6d %12.5f %10.2f %10.1f" \
             $seed $vref27 [expr {$tilt * 1e3}] $tc]
     }
@@ -155,8 +115,14 @@ close $sample_file
 
 # ---- summary ---------------------------------------------------------------
 
-lassign [statistics $vref_list] vref_mean vref_sigma
-lassign [statistics $tilt_list] tilt_mean tilt_sigma
+lassign [tc_mismatch::statistics $vref_list] vref_mean vref_sigma
+lassign [tc_mismatch::statistics $tilt_list] tilt_mean tilt_sigma
+lassign [tc_mismatch::range $vref_list] vref_min vref_max
+lassign [tc_mismatch::worst $tc_list] worst_index worst
+set over {}
+foreach index [tc_mismatch::over_limit $tc_list $tc_limit] {
+    lappend over [expr {$index + 1}]
+}
 set rule [string repeat - 62]
 
 puts ""
@@ -174,13 +140,12 @@ puts "mismatch (hbt_typ_mismatch), seeds 1 to $samples"
 puts $rule
 puts [format "%-40s %12.5f V" "Vref at 27 C, mean" $vref_mean]
 puts [format "%-40s %12.2f mV" "Vref at 27 C, sigma" [expr {$vref_sigma * 1e3}]]
-puts [format "%-40s %12.5f V" "Vref at 27 C, min" [tcl::mathfunc::min {*}$vref_list]]
-puts [format "%-40s %12.5f V" "Vref at 27 C, max" [tcl::mathfunc::max {*}$vref_list]]
+puts [format "%-40s %12.5f V" "Vref at 27 C, min" $vref_min]
+puts [format "%-40s %12.5f V" "Vref at 27 C, max" $vref_max]
 puts [format "%-40s %12.2f mV" "tilt, mean" [expr {$tilt_mean * 1e3}]]
 puts [format "%-40s %12.2f mV" "tilt, sigma" [expr {$tilt_sigma * 1e3}]]
-set worst [tcl::mathfunc::max {*}$tc_list]
 puts [format "%-40s %12.1f ppm/K (seed %d)" "box TC, worst" $worst \
-    [expr {[lsearch -exact $tc_list $worst] + 1}]]
+    [expr {$worst_index + 1}]]
 puts [format "%-40s %8d of %d" "box TC above $tc_limit ppm/K" [llength $over] $samples]
 puts [format "%-40s %12s" "seeds above the limit" [join $over ,]]
 puts ""
