@@ -97,8 +97,9 @@ Note that at 3 uA each Q2 unit runs near 0.1 uA with VBE about 0.6 V at
 2 guard_ring
 ============
 
-guard_ring is a closed ring of p+ substrate tie (Activ, pSD and a row of
-contacts under Metal1) around a given box, tied to its port. The cell that
+guard_ring is a closed ring of p+ substrate tie (Activ and pSD, contacted
+across its whole width and covered by Metal1) around a given box, tied to
+its port. The cell that
 is signed off on its own surrounds an empty 10 x 10 um box with a 1.0 um
 ring. npn_array places its own instance around the array.
 
@@ -115,8 +116,12 @@ same run).
 
 signoff cannot compare a cell with no device in LVS, so the LVS item of the
 standalone guard_ring stays open with a reason that starts with 'tool:'.
-The library's ring check stands in for it and confirms that the ring is one
-closed, contacted loop tied to vss.
+The library's ring check stands in for it. It passes a ring only if the
+contacted tie diffusion and the Metal1 over it each form one closed loop,
+every part of the tie lies within 1.0 um of a contact, every npn13G2 lies
+inside the loop, and the ring reaches the label of its port. It runs in the
+tests on both cells and in the ring_opened fault entry, where one side of
+every ring is left out and LVS still matches.
 
 3 Sign-off
 ==========

@@ -31,8 +31,8 @@ The tools below must be on the PATH. The PDK is read from `$PDK_ROOT`
 
 ## 2 Cells
 
-The cells built so far are listed below. Their datasheet is
-doc/primitives.rst.
+The cells built so far are listed below. Their figures are given in the
+datasheet "COBRIL matched primitives".
 
 | cell | contents | configuration |
 |---|---|---|
