@@ -14,7 +14,9 @@ namespace eval npn_array {
     variable pitch_y 7.11
     variable half    {-3.35 -3.33 3.35 3.78}
 
-    # device-local wiring
+    # Device-local wiring. The via pad sits clear above the collector strip:
+    # with the pad at 0.80 to 1.30 um, Magic's extraction gave q1 and q2 an
+    # infinite capacitance and ext2spice hung.
     variable link     {0.80 -1.26 1.30 2.00}
     variable tap      {1.40 1.90}
     variable track_q2 {1.90 2.40}
