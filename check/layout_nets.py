@@ -171,6 +171,16 @@ class Nets:
                                        db.DPoint(text.x, text.y)))
         return found
 
+    def contacted_tie(self):
+        """Merged tie diffusion touched by a Cont.  Every kit npn13G2 carries
+        an uncontacted Activ/pSD ring of its own, which is no guard ring."""
+        return self.regions["ptap"].merged().overlapping(self.regions["cont"])
+
+    def tie_loops(self):
+        """Contacted tie polygons that close around at least one hole."""
+        return [polygon for polygon in self.contacted_tie().each()
+                if polygon.holes() > 0]
+
     def label_names(self):
         """Label names of every labelled net, keyed by cluster id."""
         names = {}

@@ -53,19 +53,16 @@ def check(layout, cell, net_name):
     to_um = db.CplxTrans(layout.dbu)
     failures = []
 
-    # Only tie under a Cont is a candidate, because every kit npn13G2
-    # carries an uncontacted Activ/pSD ring of its own.
     ptap = nets.region("ptap").merged()
     cont = nets.region("cont")
-    contacted = ptap.overlapping(cont)
     loose = [polygon for polygon in ptap.not_overlapping(cont).each()
              if polygon.holes() > 0]
     if loose:
         say(f"uncontacted tie loops, not guard rings: {len(loose)}")
-    for polygon in contacted.each():
+    for polygon in nets.contacted_tie().each():
         if polygon.holes() == 0:
             say(f"contacted tie without a loop: {box_text(to_um * polygon.bbox())}")
-    loops = [polygon for polygon in contacted.each() if polygon.holes() > 0]
+    loops = nets.tie_loops()
     if not loops:
         raise Failure("no closed loop of contacted tie diffusion")
 

@@ -16,7 +16,7 @@ proc guard_ring::params {args} {
     variable defaults
     set params [cobril::merge_params guard_ring $defaults $args]
 
-    # one cut row needs 0.30 um of Activ, and wider rings stay cheap
+    # a 0.6 um ring keeps 0.4 um inside its 0.1 um insets for one cut row
     cobril::require_length width [dict get $params width] 0.6 5.0
 
     set inner [dict get $params inner]

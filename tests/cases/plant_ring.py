@@ -26,9 +26,7 @@ class PlantError(Exception):
 # ---- finding things --------------------------------------------------------
 
 def contacted_loops(layout, top):
-    nets = layout_nets.Nets(layout, top)
-    tie = nets.region("ptap").merged().overlapping(nets.region("cont"))
-    return [polygon for polygon in tie.each() if polygon.holes() > 0]
+    return layout_nets.Nets(layout, top).tie_loops()
 
 
 def ring_loop(layout, top):
