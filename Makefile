@@ -19,7 +19,7 @@ LAYOUT_SOURCES   := layout/lib.tcl layout/run.tcl layout/guard_ring.tcl
 
 # ---- build -----------------------------------------------------------------
 
-.PHONY: all test check-rings signoff clean
+.PHONY: all test check-rings signoff sizing sizing-values clean
 
 all: $(GDS) netlists
 
@@ -39,6 +39,19 @@ netlists: cells/npn_array.spice
 	$(TCLSH) cells/npn_array.tcl > $(BUILD)/npn_array.spice
 	cmp -s $(BUILD)/npn_array.spice cells/npn_array.spice \
 	    || { echo "cells/npn_array.spice differs from its generator"; exit 1; }
+
+# ---- sizing study ----------------------------------------------------------
+
+# design/bandgap_values.tcl is written by the study and committed, so the
+# study fails when the committed copy no longer matches it.
+sizing:
+	$(TCLSH) design/sizing.tcl
+	cmp -s $(BUILD)/sizing/bandgap_values.tcl design/bandgap_values.tcl \
+	    || { echo "design/bandgap_values.tcl differs from design/sizing.tcl, run make sizing-values"; exit 1; }
+
+sizing-values:
+	$(TCLSH) design/sizing.tcl
+	cp $(BUILD)/sizing/bandgap_values.tcl design/bandgap_values.tcl
 
 # ---- tests and sign-off ----------------------------------------------------
 

@@ -29,18 +29,20 @@ built yet says so, and that part stays on the open list (signoff/pending).
        8 x 8 dummy ring. Amplifier offset sigma at most 1 mV.
      - npn_dvbe_sigma on the extracted npn_array (1.27 mV against 2.0 mV,
        ``signoff run signoff/primitives.toml``). The 40-seed run of the
-       ideal-amplifier core and vref_mc come with the sizing study and the
+       ideal-amplifier core (sigma 12.97 mV, 0 of 40 outside the window,
+       section 6 of the bandgap sizing datasheet). vref_mc comes with the
        bandgap.
-     - array built and met; core run and vref_mc not built yet
+     - array built and met; core run done; vref_mc not built yet
    * - 2
      - Keff taken from the ideal (kT/q) ln 8 misses the box optimum, because
        the model's dVBE is 2.5 % high at 27 C and 4.2 % at 125 C.
      - high
      - The sizing script takes dVBE(T) from a two-device simulation and sets
        Keff within 2 % of the simulated optimum.
-     - A sizing-script test that Keff lies within 1 % of the box optimum of
-       an ideal-amplifier run.
-     - not built yet (sizing study)
+     - ``make sizing`` fails when the Keff of the unit counts lies more
+       than 1 % from the box optimum of its ideal-amplifier run, and the
+       tolerance has tcltest cases just past it.
+     - met, +0.16 % (section 4 of the bandgap sizing datasheet)
    * - 3
      - A Miller capacitor from Vref to the pass gate ties the gate to Vref,
        so the PSRR at 1 kHz cannot exceed the loop gain (about 46 dB).
@@ -132,8 +134,9 @@ built yet says so, and that part stays on the open list (signoff/pending).
      - None within the 40 uA budget. The datasheet and the sizing script
        state it.
      - The npn_array datasheet states it (section 1.4 of the primitives
-       datasheet). The sizing script's statement comes with the study.
-     - datasheet done; sizing study not built yet
+       datasheet), and the sizing study prints the Q2 VBE against 0.65 V
+       (section 3 of the bandgap sizing datasheet).
+     - done
    * - 14
      - The bipolar saturation-current corner moves the zero-TC Keff itself
        (10.7 ppm/K at tt, 41 ppm/K at hbt wcs with res bcs).

@@ -13,6 +13,10 @@ Two commands build and test the library from a clean checkout.
     make          # every layout (build/gds) and netlist from source
     make test     # the tcltest suite, closing with 'N passed, N failed'
 
+`make sizing` runs the bandgap sizing study and checks that the unit counts
+in design/bandgap_values.tcl are the ones it writes. Its figures are given in
+the datasheet "COBRIL bandgap sizing".
+
 `make signoff` runs `signoff run` on each configuration in signoff/. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is on the open list in signoff/pending, which
@@ -46,6 +50,7 @@ datasheet "COBRIL matched primitives".
 | cells/ | SPICE schematics, one subcircuit per file |
 | layout/ | Magic Tcl generators, one cell per file, and shared procedures |
 | bench/ | ngspice benches, one folder per configuration |
+| design/ | the bandgap sizing study and the values it writes, review studies |
 | check/ | the library's own layout checks |
 | signoff/ | configurations, copies of the locked specification, open items |
 | tests/ | tcltest suites, test inputs (cases/), planted faults (faults/) |
