@@ -6,6 +6,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 set out  [file join $root build sizing]
 source [file join $here sizing_lib.tcl]
+source [file join $here spice_lib.tcl]
 
 # ---- design inputs ---------------------------------------------------------
 
@@ -36,15 +37,7 @@ set window_high      1.30
 
 # ---- ngspice runs ----------------------------------------------------------
 
-set env(PDK) ihp-sg13g2
-if {![info exists env(PDK_ROOT)]} {
-    set env(PDK_ROOT) /opt/pdk
-}
-set env(OMP_NUM_THREADS) 1
-set spiceinit [file join $env(PDK_ROOT) $env(PDK) libs.tech ngspice .spiceinit]
-if {![file isfile $spiceinit]} {
-    error "no ngspice set-up of the kit at $spiceinit"
-}
+spice::setup
 
 set grid {}
 for {set celsius $sizing::t_first} {$celsius <= 125} {incr celsius $sizing::t_step} {
@@ -53,25 +46,8 @@ for {set celsius $sizing::t_first} {$celsius <= 125} {incr celsius $sizing::t_st
 set span [expr {[lindex $grid end] - [lindex $grid 0]}]
 
 proc run_deck {name text files} {
-    global out spiceinit
-    set dir [file join $out $name]
-    file delete -force $dir
-    file mkdir $dir
-    file copy $spiceinit [file join $dir .spiceinit]
-    set channel [open [file join $dir $name.sp] w]
-    puts -nonewline $channel $text
-    close $channel
-
-    set previous [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b $name.sp >& ngspice.log}]
-    cd $previous
-    foreach file $files {
-        if {$failed || ![file exists [file join $dir $file]]} {
-            error "$name: ngspice failed, see [file join $dir ngspice.log]"
-        }
-    }
-    return $dir
+    global out
+    return [spice::run [file join $out $name] $name $text $files]
 }
 
 proc npn_units {prefix node count} {

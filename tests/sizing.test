@@ -675,6 +675,94 @@ test sweep-temperature {a point at 1 C in place of 0 C fails} -body {
 
 # The child finds a stand-in ngspice first on its path, which leaves a mark
 # if it is ever started, so the real simulator cannot run from this test.
+# ---- ngspice run folders ---------------------------------------------------
+
+source [file join $root design spice_lib.tcl]
+
+# A stand-in ngspice that writes the files named in its script, then exits
+# with the given status. Returns the saved PATH and PDK_ROOT.
+proc stand_in {status files} {
+    global env folder
+    set bin [file join $folder stand_in_bin]
+    file delete -force $bin
+    file mkdir $bin
+    set script "#!/bin/sh\n"
+    foreach file $files {
+        append script "echo 1 > $file\n"
+    }
+    append script "exit $status\n"
+    write_text [file join $bin ngspice] $script
+    file attributes [file join $bin ngspice] -permissions 0755
+    set kit [file join $folder kit ihp-sg13g2 libs.tech ngspice]
+    file mkdir $kit
+    write_text [file join $kit .spiceinit] "* stand-in set-up\n"
+    set saved [list $env(PATH) [array get env PDK_ROOT]]
+    set env(PATH) $bin:$env(PATH)
+    set env(PDK_ROOT) [file join $folder kit]
+    spice::setup
+    return $saved
+}
+
+proc restore {saved} {
+    global env
+    lassign $saved path root
+    set env(PATH) $path
+    if {[llength $root] > 0} {
+        set env(PDK_ROOT) [lindex $root 1]
+    } else {
+        unset env(PDK_ROOT)
+    }
+    set spice::spiceinit ""
+}
+
+test spice-no-setup {a run before the set-up fails} -body {
+    set spice::spiceinit ""
+    failure { spice::run [file join $folder run0] deck "* deck\n" out.txt }
+} -result {spice::setup has not been called}
+
+test spice-run {a run that writes its file returns the folder} -setup {
+    set saved [stand_in 0 out.txt]
+} -body {
+    set dir [spice::run [file join $folder run1] deck "* deck\n" out.txt]
+    list [file tail $dir] [file exists [file join $dir .spiceinit]] \
+         [file exists [file join $dir deck.sp]] [file exists [file join $dir out.txt]]
+} -cleanup {
+    restore $saved
+} -result {run1 1 1 1}
+
+test spice-no-file {a run that exits cleanly without its file fails} -setup {
+    set saved [stand_in 0 {}]
+} -body {
+    failure_here { spice::run [file join $folder run2] deck "* deck\n" out.txt }
+} -cleanup {
+    restore $saved
+} -result {deck: ngspice failed, see run2/ngspice.log}
+
+test spice-exit {a run that writes its file but exits with an error fails} -setup {
+    set saved [stand_in 1 out.txt]
+} -body {
+    failure_here { spice::run [file join $folder run3] deck "* deck\n" out.txt }
+} -cleanup {
+    restore $saved
+} -result {deck: ngspice failed, see run3/ngspice.log}
+
+test spice-second-file {a run that writes one of two files fails} -setup {
+    set saved [stand_in 0 out.txt]
+} -body {
+    failure_here { spice::run [file join $folder run4] deck "* deck\n" {out.txt point.txt} }
+} -cleanup {
+    restore $saved
+} -result {deck: ngspice failed, see run4/ngspice.log}
+
+test spice-stale {a file left by an earlier run does not count} -setup {
+    set saved [stand_in 0 {}]
+    write_text [file join $folder run5 out.txt] "1\n"
+} -body {
+    failure_here { spice::run [file join $folder run5] deck "* deck\n" out.txt }
+} -cleanup {
+    restore $saved
+} -result {deck: ngspice failed, see run5/ngspice.log}
+
 test driver-no-kit {a PDK_ROOT without the kit stops the study before ngspice} -setup {
     set nokit [file join $folder nokit]
     set stand_in [file join $folder bin]

@@ -5,7 +5,8 @@
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 set out [file join $root build review tc_mismatch]
-source [file join $here tc_lib.tcl]
+source [file join $here .. sizing_lib.tcl]
+source [file join $here .. spice_lib.tcl]
 set channel [open [file join $here tc_mismatch.sp]]
 set deck_text [read $channel]
 close $channel
@@ -16,42 +17,22 @@ set r2_low    14000.0
 set r2_high   19000.0
 set r2_step   10.0
 
-set env(PDK) ihp-sg13g2
-if {![info exists env(PDK_ROOT)]} {
-    set env(PDK_ROOT) /opt/pdk
-}
-set env(OMP_NUM_THREADS) 1
-set spiceinit [file join $env(PDK_ROOT) $env(PDK) libs.tech ngspice .spiceinit]
+spice::setup
 
 # ---- one ngspice run -------------------------------------------------------
 
 # Returns a dict with vref27, vmin, vmax, vmean, tilt and tc in ppm/K.
 proc run_deck {name library seed r2} {
-    global out deck_text spiceinit
+    global out deck_text
     set dir [file join $out $name]
-    set log [file join $dir ngspice.log]
-    file delete -force $dir
-    file mkdir $dir
-    file copy $spiceinit [file join $dir .spiceinit]
-
     set text $deck_text
     regsub -line {^\.lib cornerHBT\.lib .*$} $text ".lib cornerHBT.lib $library" text
     regsub -line {^\.option seed=.*$} $text ".option seed=$seed" text
     regsub -line {^\.param r2 = .*$} $text ".param r2 = $r2" text
-    set channel [open [file join $dir tc_mismatch.sp] w]
-    puts -nonewline $channel $text
-    close $channel
-
-    set previous [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b tc_mismatch.sp >& ngspice.log}]
-    cd $previous
-    if {$failed || ![file exists [file join $dir vref_temp.txt]]} {
-        error "$name: ngspice failed, see $log"
-    }
+    spice::run $dir tc_mismatch $text vref_temp.txt
 
     if {[catch {tc_mismatch::read_run $dir} result]} {
-        error "$name: $result, see $log"
+        error "$name: $result, see [file join $dir ngspice.log]"
     }
     return $result
 }
@@ -69,29 +50,8 @@ puts "tc_mismatch  [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}]"
 regexp {ngspice-\S+} [exec ngspice -v] version
 puts "$version, PDK_ROOT $env(PDK_ROOT)"
 
-set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
-set low $r2_low
-set high $r2_high
-set left [expr {$high - $ratio * ($high - $low)}]
-set right [expr {$low + $ratio * ($high - $low)}]
-set tc_left [nominal_tc $left]
-set tc_right [nominal_tc $right]
-while {$high - $low > $r2_step} {
-    if {$tc_left < $tc_right} {
-        set high $right
-        set right $left
-        set tc_right $tc_left
-        set left [expr {$high - $ratio * ($high - $low)}]
-        set tc_left [nominal_tc $left]
-    } else {
-        set low $left
-        set left $right
-        set tc_left $tc_right
-        set right [expr {$low + $ratio * ($high - $low)}]
-        set tc_right [nominal_tc $right]
-    }
-}
-set r2 [expr {round(($low + $high) / 2.0 / $r2_step) * $r2_step}]
+lassign [sizing::golden_min ::nominal_tc $r2_low $r2_high $r2_step] r2_centre
+set r2 [expr {round($r2_centre / $r2_step) * $r2_step}]
 set typical [run_deck typical hbt_typ 1 $r2]
 
 # ---- mismatch samples ------------------------------------------------------

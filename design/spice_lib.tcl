@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------------
+# spice_lib.tcl     ngspice run folders for the design studies
+# ----------------------------------------------------------------------------
+
+namespace eval spice {
+    variable spiceinit ""
+}
+
+# Sets the PDK for ngspice and returns the kit's .spiceinit.
+proc spice::setup {} {
+    global env
+    variable spiceinit
+    set env(PDK) ihp-sg13g2
+    if {![info exists env(PDK_ROOT)]} {
+        set env(PDK_ROOT) /opt/pdk
+    }
+    set env(OMP_NUM_THREADS) 1
+    set spiceinit [file join $env(PDK_ROOT) $env(PDK) libs.tech ngspice .spiceinit]
+    if {![file isfile $spiceinit]} {
+        error "no ngspice set-up of the kit at $spiceinit"
+    }
+    return $spiceinit
+}
+
+# Runs the deck text as name.sp in a fresh folder dir, beside a copy of the
+# kit's .spiceinit, and fails unless every file in files was written.
+proc spice::run {dir name text files} {
+    variable spiceinit
+    if {$spiceinit eq ""} {
+        error "spice::setup has not been called"
+    }
+    file delete -force $dir
+    file mkdir $dir
+    file copy $spiceinit [file join $dir .spiceinit]
+    set channel [open [file join $dir $name.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set previous [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b $name.sp >& ngspice.log}]
+    cd $previous
+    foreach file $files {
+        if {$failed || ![file exists [file join $dir $file]]} {
+            error "$name: ngspice failed, see [file join $dir ngspice.log]"
+        }
+    }
+    return $dir
+}
