@@ -264,13 +264,7 @@ set core_current [expr {$dvbe27 / ($n2 * $unit27)}]
 set dir [run_deck pair_core [pair_deck "Q1 and Q2 under the core's current law" $points] pair.txt]
 set rows [tc_mismatch::read_columns [file join $dir pair.txt] 4]
 set pair27 [lindex $rows 0]
-set sweep_path [file join $dir pair_grid.txt]
-set channel [open $sweep_path w]
-foreach row [lrange $rows 1 end] {
-    puts $channel $row
-}
-close $channel
-set sweep [sizing::read_sweep $sweep_path 4]
+set sweep [sizing::check_grid [lrange $rows 1 end] [file join $dir pair.txt]]
 if {abs([lindex $pair27 0] - 27) > 1e-6} {
     error "pair_core: first point at [lindex $pair27 0] C, expected 27 C"
 }

@@ -85,18 +85,23 @@ proc sizing::figure_holds {printed value decimals} {
 
 # Rows {celsius v1 v2 ...} of a sweep over the 5 C grid from -40 to 125 C.
 proc sizing::read_sweep {path count} {
+    return [check_grid [tc_mismatch::read_columns $path $count] $path]
+}
+
+# Fails unless the rows lie on the 5 C grid from -40 to 125 C, naming the
+# source of the rows.
+proc sizing::check_grid {rows source} {
     variable points
     variable t_first
     variable t_step
-    set rows [tc_mismatch::read_columns $path $count]
     if {[llength $rows] != $points} {
-        error "$path: sweep has [llength $rows] points, expected $points"
+        error "$source: sweep has [llength $rows] points, expected $points"
     }
     set index 0
     foreach row $rows {
         set expected [expr {$t_first + $index * $t_step}]
         if {abs([lindex $row 0] - $expected) > 1e-6} {
-            error "$path: point [expr {$index + 1}] is at [lindex $row 0] C, expected $expected C"
+            error "$source: point [expr {$index + 1}] is at [lindex $row 0] C, expected $expected C"
         }
         incr index
     }
@@ -330,14 +335,13 @@ proc sizing::size_units {keff_target vref_target veb27 dvbe27 n2 n5_low n5_high 
     set best {}
     for {set n5 $n5_low} {$n5 <= $n5_high} {incr n5} {
         for {set n4 1} {$n4 <= $n5} {incr n4} {
-            set alpha [expr {double($n4 + $n5) / $n5}]
-            set r4_part [expr {2.0 * $n4 * $n5 / ($n4 + $n5)}]
+            set r4_part [expr {[lindex [gains $n2 0 $n4 $n5] 0] * $n2}]
             set n3 [expr {max(1, round($keff_target * $n2 - $r4_part))}]
             foreach candidate [list [expr {$n3 - 1}] $n3 [expr {$n3 + 1}]] {
                 if {$candidate < 1} {
                     continue
                 }
-                set keff [expr {($candidate + $r4_part) / $n2}]
+                lassign [gains $n2 $candidate $n4 $n5] keff alpha
                 set vref [expr {$alpha * ($veb27 + $keff * $dvbe27)}]
                 set score [expr {abs($keff / $keff_target - 1.0) / $keff_step
                                  + abs($vref - $vref_target) / $vref_step}]

@@ -19,6 +19,19 @@ proc failure {script} {
     return "no error"
 }
 
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# error text of a script, without the test's own folder
+proc failure_here {script} {
+    global folder
+    return [string map [list $folder/ {}] [uplevel 1 [list failure $script]]]
+}
+
 proc count_of {rows kind} {
     return [lindex [npn_array::centroid $rows $kind] 0]
 }

@@ -83,13 +83,6 @@ proc core_rows {count} {
     return $rows
 }
 
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # sweep file in the wrdata layout of the decks, celsius first
 proc write_sweep {name rows} {
     global folder
@@ -111,12 +104,6 @@ proc replace_line {path index line} {
     close $channel
     lset lines $index $line
     write_text $path [join $lines \n]
-}
-
-# error text without the test folder
-proc failure_here {script} {
-    global folder
-    return [string map [list $folder/ {}] [uplevel 1 [list failure $script]]]
 }
 
 # ---- worked figures of the lecture -----------------------------------------

@@ -32,13 +32,6 @@ proc sweep_for_tc {tc} {
     return [sweep 34 [expr {1.2 - $height / 2.0}] [expr {$height / 33.0}]]
 }
 
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # run folder in the wrdata layout of the deck, a scale column first
 proc write_run {name vref27 rows} {
     global folder
@@ -50,12 +43,6 @@ proc write_run {name vref27 rows} {
     }
     write_text [file join $dir vref_temp.txt] $text
     return $dir
-}
-
-# error text without the test folder
-proc failure_here {script} {
-    global folder
-    return [string map [list $folder/ {}] [uplevel 1 [list failure $script]]]
 }
 
 proc summary {result} {
