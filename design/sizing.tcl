@@ -40,8 +40,8 @@ set window_high      1.30
 spice::setup
 
 set grid {}
-for {set celsius $sizing::t_first} {$celsius <= 125} {incr celsius $sizing::t_step} {
-    lappend grid $celsius
+for {set index 0} {$index < $tc_mismatch::points} {incr index} {
+    lappend grid [expr {$tc_mismatch::t_first + $index * $tc_mismatch::t_step}]
 }
 set span [expr {[lindex $grid end] - [lindex $grid 0]}]
 

@@ -8,9 +8,6 @@ namespace eval sizing {
     variable boltzmann   1.380649e-23
     variable charge      1.602176634e-19
     variable kelvin      273.15
-    variable t_first     -40
-    variable t_step      5
-    variable points      34
     variable golden      [expr {(sqrt(5.0) - 1.0) / 2.0}]
 }
 
@@ -88,12 +85,11 @@ proc sizing::read_sweep {path count} {
     return [check_grid [tc_mismatch::read_columns $path $count] $path]
 }
 
-# Fails unless the rows lie on the 5 C grid from -40 to 125 C, naming the
-# source of the rows.
+# Fails unless the rows lie on the 5 C grid from -40 to 125 C of the
+# mismatch tempco study, naming the source of the rows.
 proc sizing::check_grid {rows source} {
-    variable points
-    variable t_first
-    variable t_step
+    upvar #0 tc_mismatch::points points tc_mismatch::t_first t_first \
+        tc_mismatch::t_step t_step
     if {[llength $rows] != $points} {
         error "$source: sweep has [llength $rows] points, expected $points"
     }
@@ -285,7 +281,6 @@ proc sizing::box_optimal_gain {veb dvbe span low high} {
 
 # ---- unit counts -----------------------------------------------------------
 
-# Keff and alpha of unit counts with R1 = R3.
 proc sizing::require_counts {names counts least} {
     foreach name $names count $counts {
         if {![string is integer -strict $count] || $count < $least} {
@@ -294,6 +289,7 @@ proc sizing::require_counts {names counts least} {
     }
 }
 
+# Keff and alpha of unit counts with R1 = R3.
 proc sizing::gains {n2 n3 n4 n5} {
     require_counts {R2 R5} [list $n2 $n5] 1
     require_counts {R3 R4} [list $n3 $n4] 0
