@@ -58,9 +58,14 @@ sizing-values:
 test: all
 	$(TCLSH) tests/all.tcl
 
+# The standalone ring guards the generator's default inner box.
 check-rings: $(GDS)
-	$(PYTHON_EXE) check/rings.py $(BUILD)/gds/guard_ring.gds guard_ring vss
-	$(PYTHON_EXE) check/rings.py $(BUILD)/gds/npn_array.gds npn_array vss
+	box=$$(echo 'source layout/lib.tcl; source layout/guard_ring.tcl;\
+	    puts [dict get [guard_ring::params] inner]' | $(TCLSH)) && \
+	$(PYTHON_EXE) check/rings.py $(BUILD)/gds/guard_ring.gds guard_ring vss \
+	    cells/guard_ring.spice $$box
+	$(PYTHON_EXE) check/rings.py $(BUILD)/gds/npn_array.gds npn_array vss \
+	    cells/npn_array.spice
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

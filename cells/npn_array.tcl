@@ -6,8 +6,13 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. layout lib.tcl]
 source [file join $here .. layout npn_array.tcl]
 
-set params [npn_array::params]
-set rows [npn_array::map [dict get $params core] [dict get $params q1]]
+if {[catch {
+    set params [npn_array::params {*}$argv]
+    set rows [npn_array::map [dict get $params core] [dict get $params q1]]
+} message]} {
+    puts stderr "error: npn_array: $message"
+    exit 1
+}
 set nets {D vss 1 q1 2 q2}
 set names {D XD 1 XQ1_ 2 XQ2_}
 

@@ -9,12 +9,25 @@ import klayout.db as db
 
 KIT_DEVICE = "npn13G2"
 
+# Minimum widths of the kit's DRC rules Act.a and M1.a, in um. Two shapes
+# that meet over less than this are not joined by the check.
+ACTIV_MIN = 0.15
+METAL1_MIN = 0.16
+
+# The kit's npn13G2 draws its pSD outline 0.90 um outside its TRANS marker
+# on every side. The outline is the extent that a ring must enclose.
+NPN_MARGIN = 0.90
+
 # ---- layers ----------------------------------------------------------------
 
 DRAWN = {
     "activ":     (1, 0),
     "gatpoly":   (5, 0),
     "cont":      (6, 0),
+    "res":       (24, 0),
+    "trans":     (26, 0),
+    "emwind":    (33, 0),
+    "polyres":   (128, 0),
     "nsd_block": (7, 21),
     "metal1":    (8, 0),
     "metal2":    (10, 0),
@@ -171,15 +184,59 @@ class Nets:
                                        db.DPoint(text.x, text.y)))
         return found
 
-    def contacted_tie(self):
-        """Merged tie diffusion touched by a Cont.  Every kit npn13G2 carries
-        an uncontacted Activ/pSD ring of its own, which is no guard ring."""
-        return self.regions["ptap"].merged().overlapping(self.regions["cont"])
+    def tie_pieces(self):
+        """Contacted tie diffusion, one drawn polygon per piece that holds
+        together over at least the minimum Activ width, and whether that
+        piece closes around a hole.  Every kit npn13G2 carries an
+        uncontacted Activ/pSD ring of its own, which is no guard ring."""
+        tie = self.regions["ptap"].merged()
+        shrink = under_half(ACTIV_MIN, self.layout.dbu)
+        pieces = tie.sized(-shrink).merged().overlapping(self.regions["cont"])
+        found = []
+        for piece in pieces.each():
+            drawn = (db.Region(piece).sized(shrink) & tie).merged()
+            polygon = max(drawn.each(), key=lambda part: part.area())
+            found.append((polygon, piece.holes() > 0))
+
+        # numbered from the left, then from the bottom, so that a listing
+        # does not depend on the order of the merge
+        found.sort(key=lambda item: (item[0].bbox().left, item[0].bbox().bottom))
+        return found
 
     def tie_loops(self):
-        """Contacted tie polygons that close around at least one hole."""
-        return [polygon for polygon in self.contacted_tie().each()
-                if polygon.holes() > 0]
+        """Drawn polygons of the contacted tie pieces that close a loop."""
+        return [polygon for polygon, loop in self.tie_pieces() if loop]
+
+    # ---- devices -----------------------------------------------------------
+
+    def emitters(self):
+        """npn13G2 emitter windows found by layers, each with the outline of
+        its device in um."""
+        region = self.regions
+        trans = region["trans"].merged()
+        found = []
+        for emitter in (region["emwind"] & trans).merged().each():
+            marker = trans.interacting(db.Region(emitter)).bbox()
+            outline = db.CplxTrans(self.layout.dbu) * marker
+            found.append((self._centre(emitter), outline.enlarged(NPN_MARGIN, NPN_MARGIN)))
+        return found
+
+    def gates(self):
+        """MOS gates found by layers, each with the outline of its active
+        area in um."""
+        region = self.regions
+        activ = region["activ"].merged()
+        gate = ((region["gatpoly"] & activ) - region["polyres"] - region["res"]
+                - region["trans"]).merged()
+        found = []
+        for polygon in gate.each():
+            area = activ.interacting(db.Region(polygon)).bbox()
+            found.append((self._centre(polygon),
+                          db.CplxTrans(self.layout.dbu) * area))
+        return found
+
+    def _centre(self, polygon):
+        return (db.CplxTrans(self.layout.dbu) * polygon.bbox()).center()
 
     def label_names(self):
         """Label names of every labelled net, keyed by cluster id."""
@@ -189,6 +246,15 @@ class Nets:
             if net is not None:
                 names.setdefault(net, set()).add(label.text)
         return names
+
+
+# ---- geometry --------------------------------------------------------------
+
+def under_half(width, dbu):
+    """Just under half a width, in database units.  A region shrunk by it
+    comes apart where two parts meet over less than the width, or only at a
+    corner."""
+    return round(width / dbu) // 2 - 1
 
 
 # ---- formatting ------------------------------------------------------------

@@ -116,12 +116,43 @@ same run).
 
 signoff cannot compare a cell with no device in LVS, so the LVS item of the
 standalone guard_ring stays open with a reason that starts with 'tool:'.
-The library's ring check stands in for it. It passes a ring only if the
-contacted tie diffusion and the Metal1 over it each form one closed loop,
-every part of the tie lies within 1.0 um of a contact, every npn13G2 lies
-inside the loop, and the ring reaches the label of its port. It runs in the
-tests on both cells and in the ring_opened fault entry, where one side of
-every ring is left out and LVS still matches.
+The library's ring check (``check/rings.py GDS CELL NET SCHEMATIC [X1 Y1
+X2 Y2]``) stands in for it. It reads the cell's schematic first, counts its
+npn13G2 emitters (Nx) and kit MOS gates (ng times m), and refuses a
+schematic it cannot read. A ring passes only if it meets every rule in the
+table below.
+
+==========  ===============================================================
+rule        requirement
+==========  ===============================================================
+loop        The contacted tie diffusion forms a closed loop. Where two sides
+            meet, they overlap by at least the minimum Activ width (0.15 um).
+            A contacted tie that forms no loop fails.
+metal       The Metal1 over the tie forms a closed loop, with necks of at
+            least the minimum Metal1 width (0.16 um).
+contacts    Every part of the tie lies within 1.0 um of a contact that joins
+            the tie to the ring's Metal1. Contacts under no Metal1 tie
+            nothing.
+label       Every label of the port lies on a ring's net, and every ring
+            reaches one. A ring net that carries a second name fails.
+census      The npn13G2 emitters (EmWind over TRANS) and MOS gates (GatPoly
+            over Activ) found by layers match the schematic's counts.
+enclosure   Every device lies inside a ring's hole, with the kit's pSD
+            outline (0.90 um beyond TRANS) for an npn13G2. The standalone
+            ring encloses the box given to the check, and every ring
+            encloses a device or that box.
+==========  ===============================================================
+
+The built cells pass. guard_ring around its 10 x 10 um box is joined by 264
+contacts and npn_array by 1344, with all 64 emitters inside its ring
+(``make check-rings``, 2026-12-25). The tests plant faults into copies of
+both GDS files: open rings closed by a GatPoly square or a small ring,
+necks of 0.145 and 0.155 um against 0.15 and 0.16 um, Metal1 moved off the
+cuts, a contact gap of 1.005 um against 0.995 um, devices moved out, flattened,
+renamed or deleted, a second label on an island, a second ring that is open
+or empty, and a run on the ring subcell alone. They also build and check
+rings of 0.6 and 5.0 um and cores of 2 and 8. The ring_opened fault entry
+leaves one side of every ring out, which LVS still matches.
 
 3 Sign-off
 ==========

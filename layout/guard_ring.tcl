@@ -31,8 +31,13 @@ proc guard_ring::params {args} {
         error "inner box must be at least 1 um on each side, got $inner"
     }
 
-    if {![regexp {^[a-z][a-z0-9_]*$} [dict get $params port]]} {
-        error "port must be a lower-case net name, got '[dict get $params port]'"
+    set port [dict get $params port]
+    if {$port eq ""} {
+        error "port must name a net, got an empty name"
+    }
+    if {![regexp {^[a-z][a-z0-9_]*$} $port]} {
+        error "port must start with a lower-case letter and hold only\
+               lower-case letters, digits and underscores, got '$port'"
     }
     return $params
 }

@@ -31,7 +31,13 @@ proc npn_array::params {args} {
     variable defaults
     set params [cobril::merge_params npn_array $defaults $args]
     set core [cobril::require_int core [dict get $params core] 2 8]
-    cobril::require_int q1 [dict get $params q1] 1 [expr {$core * $core - 1}]
+    set q1 [cobril::require_int q1 [dict get $params q1] \
+        1 [expr {$core * $core - 1}]]
+
+    # Some counts in range cannot be placed in mirrored pairs. The map finds
+    # them, and its error is passed on unchanged.
+    map $core $q1
+
     cobril::require_length ring [dict get $params ring] 0.6 5.0
     return $params
 }

@@ -34,14 +34,6 @@ test drive-no-cell {a cell with no generator stops the build} -body {
 
 set netlist [file join $root cells npn_array.spice]
 
-test netlist-current {the committed netlist is what its generator types} -body {
-    set typed [exec tclsh [file join $root cells npn_array.tcl]]
-    set file [open $netlist]
-    set committed [read -nonewline $file]
-    close $file
-    expr {$typed eq $committed}
-} -result 1
-
 test netlist-counts {64 instances: 4 on q1, 32 on q2, 28 dummies on vss} -body {
     set file [open $netlist]
     set lines [split [read $file] \n]

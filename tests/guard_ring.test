@@ -57,13 +57,43 @@ test inner-short {a box of three numbers fails} -body {
     failure { guard_ring::params inner {0 0 10} }
 } -result {inner must be a box {x1 y1 x2 y2}, got '0 0 10'}
 
+test inner-long {a box of five numbers fails} -body {
+    failure { guard_ring::params inner {0 0 10 10 5} }
+} -result {inner must be a box {x1 y1 x2 y2}, got '0 0 10 10 5'}
+
 test inner-garbled {a box corner that is no number fails} -body {
     failure { guard_ring::params inner {0 0 ten 10} }
 } -result {inner corner must be a length in um, got 'ten'}
 
+test inner-corner-high {an upper corner of 1000.005 um is just above the limit} -body {
+    list [failure { guard_ring::params inner {0 0 1000.005 10} }] \
+         [failure { guard_ring::params inner {0 0 10 1000.005} }]
+} -result {{inner corner must lie between -1000 and 1000 um, got 1000.005} {inner corner must lie between -1000 and 1000 um, got 1000.005}}
+
+test inner-corner-low {a lower corner of -1000.005 um is just below the limit} -body {
+    list [failure { guard_ring::params inner {-1000.005 0 10 10} }] \
+         [failure { guard_ring::params inner {0 -1000.005 10 10} }]
+} -result {{inner corner must lie between -1000 and 1000 um, got -1000.005} {inner corner must lie between -1000 and 1000 um, got -1000.005}}
+
+test inner-corner-edges {corners of exactly -1000 and 1000 um are allowed} -body {
+    guard_ring::outer [guard_ring::params inner {-1000 -1000 1000 1000}]
+} -result {-1001.0 -1001.0 1001.0 1001.0}
+
 test port-name {a port name with upper case fails} -body {
     failure { guard_ring::params port VSS }
-} -result {port must be a lower-case net name, got 'VSS'}
+} -result {port must start with a lower-case letter and hold only lower-case letters, digits and underscores, got 'VSS'}
+
+test port-digit {a port name that starts with a digit fails} -body {
+    failure { guard_ring::params port 1vss }
+} -result {port must start with a lower-case letter and hold only lower-case letters, digits and underscores, got '1vss'}
+
+test port-empty {an empty port name fails} -body {
+    failure { guard_ring::params port {} }
+} -result {port must name a net, got an empty name}
+
+test port-allowed {a port name with digits and an underscore after its letter is allowed} -body {
+    dict get [guard_ring::params port vss_2] port
+} -result vss_2
 
 test unknown {an unknown parameter fails} -body {
     failure { guard_ring::params gap 1 }

@@ -25,6 +25,110 @@ test map-picture {Q1 sits in the centre of the core} -body {
     DDDDDDDD
 } \n]
 
+# Every picture lists the bottom row first, so it reads upside down.
+
+test map-core6-q1-2 {two Q1 take the first diagonal pair of the centre} -body {
+    join [npn_array::map 6 2] \n
+} -result [join {
+    DDDDDDDD
+    D222222D
+    D222222D
+    D221222D
+    D222122D
+    D222222D
+    D222222D
+    DDDDDDDD
+} \n]
+
+test map-core6-q1-16 {sixteen Q1 fill the inner 4 x 4 of a 6 x 6 core} -body {
+    join [npn_array::map 6 16] \n
+} -result [join {
+    DDDDDDDD
+    D222222D
+    D211112D
+    D211112D
+    D211112D
+    D211112D
+    D222222D
+    DDDDDDDD
+} \n]
+
+test map-core4-q1-4 {four Q1 fill the centre of a 4 x 4 core} -body {
+    join [npn_array::map 4 4] \n
+} -result [join {
+    DDDDDD
+    D2222D
+    D2112D
+    D2112D
+    D2222D
+    DDDDDD
+} \n]
+
+test map-core4-q1-6 {in a 4 x 4 core the pair beyond the centre starts lower left} -body {
+    join [npn_array::map 4 6] \n
+} -result [join {
+    DDDDDD
+    D2222D
+    D1112D
+    D2111D
+    D2222D
+    DDDDDD
+} \n]
+
+test map-core8-q1-4 {four Q1 fill the centre of an 8 x 8 core} -body {
+    join [npn_array::map 8 4] \n
+} -result [join {
+    DDDDDDDDDD
+    D22222222D
+    D22222222D
+    D22222222D
+    D22211222D
+    D22211222D
+    D22222222D
+    D22222222D
+    D22222222D
+    DDDDDDDDDD
+} \n]
+
+test map-core8-q1-6 {in an 8 x 8 core the pair beyond the centre starts lower left} -body {
+    join [npn_array::map 8 6] \n
+} -result [join {
+    DDDDDDDDDD
+    D22222222D
+    D22222222D
+    D22222222D
+    D22111222D
+    D22211122D
+    D22222222D
+    D22222222D
+    D22222222D
+    DDDDDDDDDD
+} \n]
+
+test map-core5-q1-1 {one Q1 takes the centre of a 5 x 5 core} -body {
+    join [npn_array::map 5 1] \n
+} -result [join {
+    DDDDDDD
+    D22222D
+    D22222D
+    D22122D
+    D22222D
+    D22222D
+    DDDDDDD
+} \n]
+
+test map-core5-q1-3 {after the centre, Q1 takes the places below and above it} -body {
+    join [npn_array::map 5 3] \n
+} -result [join {
+    DDDDDDD
+    D22222D
+    D22122D
+    D22122D
+    D22122D
+    D22222D
+    DDDDDDD
+} \n]
+
 test map-centroid {Q1, Q2 and the dummies share one centroid} -body {
     set rows [npn_array::map 6 4]
     lmap kind {1 2 D} { lrange [npn_array::centroid $rows $kind] 1 2 }
@@ -53,14 +157,19 @@ test map-no-centroid {an odd Q1 count in an even core has no common centroid} -b
     failure { npn_array::map 6 3 }
 } -match glob -result {q1 = 3 has no common centroid in a 6 x 6 core*}
 
+test map-odd-core-even-count {an even Q1 count in an odd core leaves one place unpaired} -body {
+    failure { npn_array::map 5 2 }
+} -result {q1 = 2 cannot be placed in mirrored pairs in a 5 x 5 core}
+
 test centroid-empty {a kind that is not in the map fails} -body {
     failure { npn_array::centroid {DDD D2D DDD} 1 }
 } -result {the map holds no device of kind 1}
 
-test centroid-order {centroid does not depend on which corner comes first} -body {
-    list [lrange [npn_array::centroid {1D D2} 1] 1 2] \
-         [lrange [npn_array::centroid {D2 1D} 1] 1 2]
-} -result {{0.0 0.0} {0.0 1.0}}
+test centroid-order {x comes from the columns and y from the rows, first row as 0} -body {
+    list [lrange [npn_array::centroid {D1 DD} 1] 1 2] \
+         [lrange [npn_array::centroid {DD 1D} 1] 1 2] \
+         [lrange [npn_array::centroid {D1D DD1} 1] 1 2]
+} -result {{1.0 0.0} {0.0 1.0} {1.5 0.5}}
 
 # ---- parameter limits ------------------------------------------------------
 
@@ -88,6 +197,47 @@ test params-q1-low {a Q1 count of 0 is just below the limit} -body {
 test params-q1-high {a Q1 count that fills the core leaves no Q2} -body {
     failure { npn_array::params q1 36 }
 } -result {q1 must lie between 1 and 35, got 36}
+
+test params-q1-odd-core {a single Q1 is allowed on the centre of an odd core} -body {
+    dict get [npn_array::params core 5 q1 1] q1
+} -result 1
+
+test params-q1-even-core {a single Q1 is refused in an even core} -body {
+    failure { npn_array::params core 6 q1 1 }
+} -result {q1 = 1 has no common centroid in a 6 x 6 core: an even core needs an even Q1 count}
+
+test params-q1-most {34 Q1 is the most a 6 x 6 core places} -body {
+    dict get [npn_array::params core 6 q1 34] q1
+} -result 34
+
+test params-q1-past-most {35 Q1 is refused in a 6 x 6 core although in range} -body {
+    failure { npn_array::params core 6 q1 35 }
+} -result {q1 = 35 has no common centroid in a 6 x 6 core: an even core needs an even Q1 count}
+
+test params-q1-most-odd {23 Q1 is the most a 5 x 5 core places} -body {
+    dict get [npn_array::params core 5 q1 23] q1
+} -result 23
+
+test params-q1-past-most-odd {24 Q1 is refused in a 5 x 5 core although in range} -body {
+    failure { npn_array::params core 5 q1 24 }
+} -result {q1 = 24 cannot be placed in mirrored pairs in a 5 x 5 core}
+
+test params-q1-even-odd-core {two Q1 are refused in a 5 x 5 core} -body {
+    failure { npn_array::params core 5 q1 2 }
+} -result {q1 = 2 cannot be placed in mirrored pairs in a 5 x 5 core}
+
+test params-q1-core2 {a 2 x 2 core takes two Q1 but not three} -body {
+    list [dict get [npn_array::params core 2 q1 2] q1] \
+         [failure { npn_array::params core 2 q1 3 }]
+} -result {2 {q1 = 3 has no common centroid in a 2 x 2 core: an even core needs an even Q1 count}}
+
+test params-q1-garbled {a Q1 count written as a real number fails} -body {
+    failure { npn_array::params q1 1.0 }
+} -result {q1 must be a whole number, got '1.0'}
+
+test params-q1-empty {an empty Q1 count fails} -body {
+    failure { npn_array::params q1 {} }
+} -result {q1 must be a whole number, got ''}
 
 test params-ring-low {a ring of 0.595 um is just below the limit} -body {
     failure { npn_array::params ring 0.595 }

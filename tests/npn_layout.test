@@ -114,18 +114,19 @@ test roles-no-metal {a terminal probe that finds no metal is marked} -body {
         [lindex [split $output \n] end]
 } -result {0 64 {instances 64}}
 
-test roles-short-listing {a listing that lacks its last instance is reported} -body {
-    lassign [roles $array npn_array] status output
-    set lines [split $output \n]
-    set output [join [lreplace $lines end-1 end-1] \n]
-    compare_roles [expected_roles $default_map] $output
-} -result {{the listing holds 63 lines but ends in 'instances 64'} {expected 64 instances, got 63} {46.900 49.770: missing, expected 'C=vss B=vss E=vss'}}
+test roles-deleted {an array without its last instance lists 63 and misses that place} -body {
+    set gds [plant $array roles_delete delete 46.900 49.770]
+    lassign [roles $gds npn_array] status output
+    list $status [lindex [split $output \n] end] \
+        [compare_roles [expected_roles $default_map] $output]
+} -result {0 {instances 63} {{expected 64 instances, got 63} {46.900 49.770: missing, expected 'C=vss B=vss E=vss'}}}
 
-test roles-moved-listing {an instance listed at another place is reported} -body {
-    lassign [roles $array npn_array] status output
-    set output [string map {{0.000 7.110 C=} {0.005 7.110 C=}} $output]
-    compare_roles [expected_roles $default_map] $output
-} -result {{0.000 7.110: expected 'C=vss B=vss E=vss', got '0.005 7.110 C=vss B=vss E=vss'}}
+test roles-moved-5nm {an instance moved by 5 nm is listed at its new place} -body {
+    set gds [plant $array roles_shift_5nm shift 0.005]
+    lassign [roles $gds npn_array] status output
+    list $status [lindex [split $output \n] 0] [lindex [split $output \n] end] \
+        [compare_roles [expected_roles $default_map] $output]
+} -result {0 {0.005 0.000 C=vss B=vss E=vss} {instances 64} {{0.000 0.000: expected 'C=vss B=vss E=vss', got '0.005 0.000 C=vss B=vss E=vss'}}}
 
 # ---- input -----------------------------------------------------------------
 

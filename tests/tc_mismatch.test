@@ -32,16 +32,17 @@ proc sweep_for_tc {tc} {
     return [sweep 34 [expr {1.2 - $height / 2.0}] [expr {$height / 33.0}]]
 }
 
-# run folder in the wrdata layout of the deck, a scale column first
+# lines of a sweep file in the wrdata layout of the deck, a scale column first
+proc sweep_lines {rows} {
+    return [lmap row $rows { format " %.8e %.8e  %.8e " 1.0 {*}$row }]
+}
+
+# run folder in the wrdata layout of the deck
 proc write_run {name vref27 rows} {
     global folder
     set dir [file join $folder $name]
     write_text [file join $dir vref_27c.txt] [format " %.8e  %.8e \n" $vref27 $vref27]
-    set text ""
-    foreach row $rows {
-        append text [format " %.8e %.8e  %.8e \n" 1.0 {*}$row]
-    }
-    write_text [file join $dir vref_temp.txt] $text
+    write_text [file join $dir vref_temp.txt] [join [sweep_lines $rows] \n]\n
     return $dir
 }
 
@@ -90,6 +91,29 @@ test box-tc-garbled {a curve point that is no number fails} -body {
 test box-tc-span {a span of zero fails} -body {
     failure { tc_mismatch::box_tc {1.2 1.21} 0 }
 } -result {span must be positive, got 0}
+
+test box-tc-span-negative {negative spans fail} -body {
+    list [failure { tc_mismatch::box_tc {1.2 1.21} -0.005 }] \
+         [failure { tc_mismatch::box_tc {1.2 1.21} -165 }]
+} -result {{span must be positive, got -0.005} {span must be positive, got -165}}
+
+test box-tc-span-small {a span of 0.005 K is accepted} -body {
+    # 0.010 / (1.205 * 0.005) * 1e6 = 1659751.037 ppm/K
+    format %.3f [tc_mismatch::box_tc {1.2 1.21} 0.005]
+} -result 1659751.037
+
+test box-tc-mean-zero {a curve with a mean Vref of zero fails} -body {
+    failure { tc_mismatch::box_tc {-0.005 0.005} 100 }
+} -result {mean Vref must be positive, got 0.0}
+
+test box-tc-mean-negative {a curve with a negative mean Vref fails} -body {
+    failure { tc_mismatch::box_tc {-1.21 -1.2} 100 }
+} -result {mean Vref must be positive, got -1.205}
+
+test box-tc-mean-small {a curve with a mean Vref of 1.5 mV is accepted} -body {
+    # 0.001 / (0.0015 * 100) * 1e6 = 6666.667 ppm/K
+    format %.3f [tc_mismatch::box_tc {0.001 0.002} 100]
+} -result 6666.667
 
 # ---- worst, least and greatest ---------------------------------------------
 
@@ -220,6 +244,32 @@ test points-gap {0 C missing and 125 C written twice is rejected} -body {
     failure { tc_mismatch::evaluate 1.2 $rows }
 } -result {temperature point 9 is 5 C, expected 0 C}
 
+test points-row-wide {a sweep row of three fields is rejected} -body {
+    set rows [sweep 34 1.2 0.0]
+    lset rows 4 {-20 1.2 1.2}
+    failure { tc_mismatch::evaluate 1.2 $rows }
+} -result {sweep row 5 must be {celsius vref}, got '-20 1.2 1.2'}
+
+test points-row-narrow {a sweep row of one field is rejected} -body {
+    set rows [sweep 34 1.2 0.0]
+    lset rows 4 {-20}
+    failure { tc_mismatch::evaluate 1.2 $rows }
+} -result {sweep row 5 must be {celsius vref}, got '-20'}
+
+test points-off-grid {0 C written as 2.5 C, 0.1 C or 1e-5 C is rejected} -body {
+    lmap celsius {2.5 0.1 1e-5} {
+        set rows [sweep 34 1.2 0.0]
+        lset rows 8 0 $celsius
+        failure { tc_mismatch::evaluate 1.2 $rows }
+    }
+} -result {{temperature point 9 is 2.5 C, expected 0 C} {temperature point 9 is 0.1 C, expected 0 C} {temperature point 9 is 1e-5 C, expected 0 C}}
+
+test points-grid-rounding {0 C written as 1e-7 C is accepted} -body {
+    set rows [sweep 34 1.2 0.0]
+    lset rows 8 0 1e-7
+    summary [tc_mismatch::evaluate 1.2 $rows]
+} -result {0.000 0.000 1.20000 1.20000}
+
 test points-garbled {a sweep row that is no number is rejected} -body {
     failure { tc_mismatch::evaluate 1.2 [with_point [sweep 34 1.2 0.0] 2 1.2V] }
 } -result {sweep row 3: '1.2V' is not a number}
@@ -236,6 +286,54 @@ test file-read {a run folder in the deck layout reads back} -body {
          [summary [tc_mismatch::read_run $dir]] \
          [format %.5f [dict get [tc_mismatch::read_run $dir] vref27]]
 } -result {{1.25000000e+02 1.21650000e+00} {82.764 16.500 1.20000 1.21650} 1.23557}
+
+test file-columns {the scale column is dropped and Celsius is read before Vref} -body {
+    set dir [write_run columns 1.2 [sweep 34 1.2 0.0005]]
+    write_text [file join $dir vref_27c.txt] " 1.31000000e+00  1.23557495e+00 \n"
+    set result [tc_mismatch::read_run $dir]
+    list [lindex [tc_mismatch::read_columns [file join $dir vref_temp.txt] 2] 0] \
+         [dict get $result vref27] [summary $result]
+} -result {{-4.00000000e+01 1.20000000e+00} 1.23557495e+00 {82.764 16.500 1.20000 1.21650}}
+
+test file-columns-swapped {a sweep file with Vref before Celsius fails} -body {
+    set dir [write_run swapped 1.2 [sweep 34 1.2 0.0]]
+    set swapped [lmap row [sweep 34 1.2 0.0] { lreverse $row }]
+    write_text [file join $dir vref_temp.txt] [join [sweep_lines $swapped] \n]\n
+    failure_here { tc_mismatch::read_run $dir }
+} -result {temperature point 1 is 1.20000000e+00 C, expected -40 C}
+
+test file-end-of-line {a sweep file reads with and without its last newline} -body {
+    set dir [write_run end_of_line 1.2 [sweep 34 1.2 0.0005]]
+    set with [summary [tc_mismatch::read_run $dir]]
+    write_text [file join $dir vref_temp.txt] [join [sweep_lines [sweep 34 1.2 0.0005]] \n]
+    list $with [summary [tc_mismatch::read_run $dir]]
+} -result {{82.764 16.500 1.20000 1.21650} {82.764 16.500 1.20000 1.21650}}
+
+test file-blank-middle {a blank line inside the sweep file fails} -body {
+    set dir [write_run blank_middle 1.2 [sweep 34 1.2 0.0]]
+    set lines [linsert [sweep_lines [sweep 34 1.2 0.0]] 17 ""]
+    write_text [file join $dir vref_temp.txt] [join $lines \n]\n
+    failure_here { tc_mismatch::read_run $dir }
+} -result {blank_middle/vref_temp.txt line 18: blank line}
+
+test file-blank-spaces {a line of spaces inside the sweep file fails} -body {
+    set dir [write_run blank_spaces 1.2 [sweep 34 1.2 0.0]]
+    set lines [linsert [sweep_lines [sweep 34 1.2 0.0]] 1 "   \t "]
+    write_text [file join $dir vref_temp.txt] [join $lines \n]\n
+    failure_here { tc_mismatch::read_run $dir }
+} -result {blank_spaces/vref_temp.txt line 2: blank line}
+
+test file-blank-first {a blank first line of the 27 C file fails} -body {
+    set dir [write_run blank_first 1.2 [sweep 34 1.2 0.0]]
+    write_text [file join $dir vref_27c.txt] "\n 1.23557495e+00  1.23557495e+00 \n"
+    failure_here { tc_mismatch::read_run $dir }
+} -result {blank_first/vref_27c.txt line 1: blank line}
+
+test file-blank-end {a blank line after the last row fails} -body {
+    set dir [write_run blank_end 1.2 [sweep 34 1.2 0.0]]
+    write_text [file join $dir vref_temp.txt] [join [sweep_lines [sweep 34 1.2 0.0]] \n]\n\n
+    failure_here { tc_mismatch::read_run $dir }
+} -result {blank_end/vref_temp.txt line 35: blank line}
 
 test file-missing {a folder without data files fails} -body {
     file mkdir [file join $folder empty]

@@ -38,7 +38,8 @@ proc tc_mismatch::require_numbers {name values least} {
 
 # Rows of the last $count columns of an ngspice wrdata file. Every line must
 # have as many columns as the first, because a run that stops while writing
-# leaves a short last line.
+# leaves a short last line. The one-dimensional runs of the studies write no
+# blank lines, so a blank line marks a damaged file and fails.
 proc tc_mismatch::read_columns {path count} {
     if {![file isfile $path]} {
         error "$path: no such data file"
@@ -51,7 +52,8 @@ proc tc_mismatch::read_columns {path count} {
         incr number
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} {
-            continue
+            close $channel
+            error "$path line $number: blank line"
         }
         if {$width == 0} {
             set width [llength $fields]

@@ -12,9 +12,12 @@ import klayout.db as db
 import layout_nets
 
 USAGE = """usage: plant_ring.py GDS_IN GDS_OUT MODE [ARGS]
-modes: open, open_metal, open_tie, nocont, onecut, unlabel NET,
-       label NET DX DY, extra_label NET NAME, shift DX, swap X1 Y1 X2 Y2,
-       erase LAYER DATATYPE"""
+modes: open, open_metal, open_tie, corners WIDTH all|tie|metal1,
+       metal_strip WIDTH, nocont,
+       onecut, bare COLUMNS [DX], unlabel NET, label NET DX DY,
+       extra_label NET NAME, island NET X Y, square LAYER DATATYPE X Y SIZE,
+       small_ring X Y, twin DX [open], shift DX [flat|renamed],
+       swap X1 Y1 X2 Y2, delete X Y, erase LAYER DATATYPE"""
 
 CUT_LAYERS = {layout_nets.DRAWN[name] for name in layout_nets.CUTS}
 
@@ -93,19 +96,33 @@ def texts_named(layout, cell, name):
 
 # ---- edits -----------------------------------------------------------------
 
-def cut_window(layout, top, specs):
-    """Cuts a 2 um gap across the left side of the ring on the given layers.
-    Cut layers lose whole cuts, so no sliver is left in the gap."""
+def ring_boxes(layout, top):
+    """Outer box and first hole of the one ring, in um."""
     loop = ring_loop(layout, top)
     to_um = db.CplxTrans(layout.dbu)
-    outer = to_um * loop.bbox()
-    hole = to_um * db.Polygon(list(loop.each_point_hole(0))).bbox()
-    middle = hole.center().y
-    window = db.DBox(outer.left - 0.1, middle - 1.0, hole.left, middle + 1.0)
+    hole = db.Polygon(list(loop.each_point_hole(0)))
+    return to_um * loop.bbox(), to_um * hole.bbox()
 
+
+def layer_set(name):
+    sets = {
+        "all":    None,
+        "tie":    {layout_nets.DRAWN["activ"], layout_nets.DRAWN["cont"]},
+        "metal1": {layout_nets.DRAWN["metal1"]},
+    }
+    if name not in sets:
+        raise PlantError(f"layers must be all, tie or metal1, got {name}")
+    return sets[name]
+
+
+def cut_windows(layout, top, windows, specs):
+    """Cuts the windows (um) out of the ring on the given layers.  Cut
+    layers lose whole cuts, so no sliver is left in a window."""
     changed = 0
     for cell, trans in editable_cells(layout, top):
-        local = db.Region((trans.inverted() * window).to_itype(layout.dbu))
+        local = db.Region()
+        for window in windows:
+            local.insert((trans.inverted() * window).to_itype(layout.dbu))
         for index in layout.layer_indexes():
             spec = layer_spec(layout, index)
             if specs is not None and spec not in specs:
@@ -126,6 +143,37 @@ def cut_window(layout, top, specs):
     return changed
 
 
+def cut_window(layout, top, specs):
+    """Cuts a 2 um gap across the left side of the ring."""
+    outer, hole = ring_boxes(layout, top)
+    middle = hole.center().y
+    window = db.DBox(outer.left - 0.1, middle - 1.0, hole.left, middle + 1.0)
+    return cut_windows(layout, top, [window], specs)
+
+
+def cut_corners(layout, top, width, specs):
+    """Pulls the lower side back from both lower corners, so that it meets
+    each upright side over width um only, or at one point for 0."""
+    outer, hole = ring_boxes(layout, top)
+    windows = [
+        db.DBox(outer.left - 0.1, outer.bottom - 0.1, hole.left - width, hole.bottom),
+        db.DBox(hole.right + width, outer.bottom - 0.1, outer.right + 0.1, hole.bottom),
+    ]
+    return cut_windows(layout, top, windows, specs)
+
+
+def metal_strip(layout, top, width):
+    """Replaces the Metal1 over the lower side by a strip width um wide
+    along its outer edge, clear of the cuts but joined to both upright
+    sides, so that the Metal1 loop stays closed."""
+    outer, hole = ring_boxes(layout, top)
+    window = db.DBox(hole.left, outer.bottom - 0.1, hole.right, hole.bottom)
+    changed = cut_windows(layout, top, [window], {layout_nets.DRAWN["metal1"]})
+    strip = db.DBox(outer.left, outer.bottom, outer.right, outer.bottom + width)
+    add_box(layout, top, layout_nets.DRAWN["metal1"], strip)
+    return changed + 1
+
+
 def remove_cuts(layout, top, keep):
     loop = db.Region(ring_loop(layout, top))
     index = layout.find_layer(*layout_nets.DRAWN["cont"])
@@ -143,9 +191,10 @@ def remove_cuts(layout, top, keep):
     return max(len(found) - keep, 0)
 
 
-def bare_columns(layout, top, count):
+def bare_columns(layout, top, count, shift):
     """Removes the count cut columns nearest the middle of the ring's lower
-    side, across its whole width."""
+    side, across its whole width, and moves the next column to the right
+    of the gap by shift um."""
     loop = ring_loop(layout, top)
     hole = db.Polygon(list(loop.each_point_hole(0))).bbox()
     middle = hole.center().x
@@ -165,7 +214,78 @@ def bare_columns(layout, top, count):
         for cell, shape in columns[x]:
             cell.shapes(index).erase(shape)
             removed += 1
+    if shift:
+        right = [x for x in columns if x > max(chosen)]
+        if not right:
+            raise PlantError("no cut column right of the gap")
+        for cell, shape in columns[min(right)]:
+            shape.transform(db.DCplxTrans(shift, 0))
+            removed += 1
     return removed
+
+
+def add_box(layout, cell, spec, box):
+    cell.shapes(layout.layer(*spec)).insert(box)
+
+
+def small_ring(layout, top, x, y):
+    """A contacted tie ring 2 um square at x y, with its own Metal1 and a
+    Metal1 bridge that reaches 1 um to the left of it."""
+    activ, psd = layout_nets.DRAWN["activ"], layout_nets.DRAWN["psd"]
+    cont, metal1 = layout_nets.DRAWN["cont"], layout_nets.DRAWN["metal1"]
+    sides = [
+        db.DBox(x, y, x + 2.0, y + 0.6),
+        db.DBox(x, y + 1.4, x + 2.0, y + 2.0),
+        db.DBox(x, y + 0.6, x + 0.6, y + 1.4),
+        db.DBox(x + 1.4, y + 0.6, x + 2.0, y + 1.4),
+    ]
+    count = 0
+    for side in sides:
+        for spec in (activ, psd, metal1):
+            add_box(layout, top, spec, side)
+        centre = side.center()
+        long_x = side.width() > side.height()
+        steps = int((max(side.width(), side.height()) - 0.4) / 0.36) + 1
+        for step in range(steps):
+            offset = -0.36 * (steps - 1) / 2 + 0.36 * step
+            cx = centre.x + (offset if long_x else 0)
+            cy = centre.y + (0 if long_x else offset)
+            add_box(layout, top, cont, db.DBox(cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08))
+            count += 1
+    add_box(layout, top, metal1, db.DBox(x - 1.0, y + 0.7, x + 0.3, y + 1.3))
+    return count + 13
+
+
+def twin(layout, top, dx, opened):
+    """A copy of the ring's tie, cuts and Metal1, dx um to the right,
+    joined to the ring by a Metal1 bar along the lower side.  The copy is
+    opened across its left side when asked."""
+    loop = ring_loop(layout, top)
+    outer, hole = ring_boxes(layout, top)
+    loop_region = db.Region(loop)
+    specs = [layout_nets.DRAWN[name] for name in ("activ", "psd", "cont", "metal1")]
+    window = db.Region()
+    if opened:
+        middle = hole.center().y
+        window.insert(db.DBox(outer.left + dx - 0.1, middle - 1.0, hole.left + dx,
+                              middle + 1.0).to_itype(layout.dbu))
+    shift = db.Trans(round(dx / layout.dbu), 0)
+    count = 0
+    for spec in specs:
+        index = layout.find_layer(*spec)
+        if index is None:
+            continue
+        flat = db.Region(top.begin_shapes_rec(index)).interacting(loop_region)
+        copy = flat.transformed(shift)
+        if spec in CUT_LAYERS:
+            copy = copy.not_interacting(window)
+        else:
+            copy = copy - window
+        top.shapes(index).insert(copy)
+        count += copy.count()
+    bar = db.DBox(outer.right - 0.5, outer.bottom, outer.left + dx + 0.5, hole.bottom)
+    add_box(layout, top, layout_nets.DRAWN["metal1"], bar)
+    return count + 1
 
 
 def swap(layout, top, first, second):
@@ -193,18 +313,25 @@ def swap(layout, top, first, second):
 
 
 ARITY = {
-    "open":        0,
-    "open_metal":  0,
-    "open_tie":    0,
-    "nocont":      0,
-    "onecut":      0,
-    "bare":        1,
-    "unlabel":     1,
-    "label":       3,
-    "extra_label": 2,
-    "shift":       1,
-    "swap":        4,
-    "erase":       2,
+    "open":        (0,),
+    "open_metal":  (0,),
+    "open_tie":    (0,),
+    "corners":     (2,),
+    "metal_strip": (1,),
+    "nocont":      (0,),
+    "onecut":      (0,),
+    "bare":        (1, 2),
+    "unlabel":     (1,),
+    "label":       (3,),
+    "extra_label": (2,),
+    "island":      (3,),
+    "square":      (5,),
+    "small_ring":  (2,),
+    "twin":        (1, 2),
+    "shift":       (1, 2),
+    "swap":        (4,),
+    "delete":      (2,),
+    "erase":       (2,),
 }
 
 
@@ -218,8 +345,9 @@ def numbers(mode, values):
 def plant(layout, top, mode, args):
     if mode not in ARITY:
         raise PlantError(f"unknown mode {mode}")
-    if len(args) != ARITY[mode]:
-        raise PlantError(f"mode {mode} takes {ARITY[mode]} arguments")
+    if len(args) not in ARITY[mode]:
+        counts = " or ".join(str(count) for count in ARITY[mode])
+        raise PlantError(f"mode {mode} takes {counts} arguments")
 
     if mode == "open_metal":
         return cut_window(layout, top, {layout_nets.DRAWN["metal1"]})
@@ -233,13 +361,19 @@ def plant(layout, top, mode, args):
         if contacted_loops(layout, top):
             raise PlantError("the ring is still closed after the cut")
         return changed
+    if mode == "corners":
+        (width,) = numbers(mode, args[:1])
+        return cut_corners(layout, top, width, layer_set(args[1]))
+    if mode == "metal_strip":
+        (width,) = numbers(mode, args)
+        return metal_strip(layout, top, width)
     if mode == "nocont":
         return remove_cuts(layout, top, 0)
     if mode == "onecut":
         return remove_cuts(layout, top, 1)
     if mode == "bare":
-        (count,) = numbers(mode, args)
-        return bare_columns(layout, top, int(count))
+        values = numbers(mode, args) + [0.0]
+        return bare_columns(layout, top, int(values[0]), values[1])
 
     if mode == "unlabel":
         labels = texts_named(layout, top, args[0])
@@ -260,16 +394,52 @@ def plant(layout, top, mode, args):
             shape.shapes().insert(text)
         return len(labels)
 
+    if mode == "island":
+        x, y = numbers(mode, args[1:])
+        add_box(layout, top, layout_nets.DRAWN["metal1"],
+                db.DBox(x - 0.5, y - 0.5, x + 0.5, y + 0.5))
+        top.shapes(layout.layer(8, 25)).insert(db.DText(args[0], x, y))
+        return 2
+    if mode == "square":
+        number, datatype, x, y, size = numbers(mode, args)
+        add_box(layout, top, (int(number), int(datatype)),
+                db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+        return 1
+    if mode == "small_ring":
+        x, y = numbers(mode, args)
+        return small_ring(layout, top, x, y)
+    if mode == "twin":
+        (dx,) = numbers(mode, args[:1])
+        if args[1:] not in ([], ["open"]):
+            raise PlantError(f"twin takes open or nothing after DX, got {args[1]}")
+        return twin(layout, top, dx, args[1:] == ["open"])
+
     if mode == "shift":
-        (dx,) = numbers(mode, args)
+        (dx,) = numbers(mode, args[:1])
+        how = args[1] if len(args) == 2 else "placed"
+        if how not in ("placed", "flat", "renamed"):
+            raise PlantError(f"shift takes flat or renamed after DX, got {how}")
         first = min(top_devices(layout, top),
                     key=lambda instance: (instance.dcplx_trans.disp.y,
                                           instance.dcplx_trans.disp.x))
         first.dcplx_trans = db.DCplxTrans(dx, 0) * first.dcplx_trans
+
+        # a device the census must find by its layers, not by its name
+        if how == "flat":
+            first.flatten()
+        elif how == "renamed":
+            copy = layout.cell(first.cell_index).dup()
+            copy.name = "qcopy"
+            first.cell_index = copy.cell_index()
         return 1
     if mode == "swap":
         x1, y1, x2, y2 = numbers(mode, args)
         return swap(layout, top, (x1, y1), (x2, y2))
+
+    if mode == "delete":
+        x, y = numbers(mode, args)
+        device_at(top_devices(layout, top), x, y).delete()
+        return 1
 
     number, datatype = (int(value) for value in numbers(mode, args))
     index = layout.find_layer(number, datatype)
