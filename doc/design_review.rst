@@ -49,18 +49,21 @@ built yet says so, and that part stays on the open list (signoff/pending).
      - high
      - Current-buffer compensation into the NMOS cascode source, or a
        capacitor from the pass gate to VDD as fallback.
-     - psrr bench at every corner, compared once with the PSRR formula of
-       the plan.
-     - not built yet (bandgap_amp)
+     - psrr bench at every corner and temperature, 74.4 to 78.6 dB on the
+       schematic (``signoff run signoff/bandgap.toml``, 2026-12-25), compared with the PSRR formula of the plan in
+       section 4.4 of the bandgap datasheet.
+     - current buffer built and met on the schematic; layout not built yet
    * - 4
      - A start-up that senses the core voltage leaves a stable state at
        -40 C with the core at 0.52 V under a -0.1 mV amplifier offset.
      - high
      - Sense the core branch current with an npn13G2 copying Q1 and release
        above one third of nominal.
-     - startup bench over temperature, and the crossing run with three-sigma
-       adverse offsets.
-     - not built yet (bandgap_startup)
+     - The dc operating point lands in the regulating state at every corner
+       and temperature with no .nodeset or .ic (``signoff run signoff/bandgap.toml``, 2026-12-25). The startup bench
+       over temperature and the crossing run with three-sigma adverse
+       offsets come next.
+     - start-up built; startup bench not built yet
    * - 5
      - A supply ramp can start the block without any start-up, so a ramp
        alone cannot catch an open start-up.
@@ -110,23 +113,29 @@ built yet says so, and that part stays on the open list (signoff/pending).
      - medium
      - No series resistor in the output. A filter capacitor only on the core
        node, with its pole three times above the crossover.
-     - loop bench with the filter in place, and vref_27c.
-     - not built yet (bandgap)
+     - vref_27c, met on the schematic with no series resistor and no core
+       filter capacitor (``signoff run signoff/bandgap.toml``, 2026-12-25). The loop bench comes next.
+     - met on the schematic; loop bench not built yet
    * - 11
      - Following the plan's input naming at the first stage makes the loop
        positive, because the PMOS pass device inverts once more.
      - low
      - The R3/R2 side goes to the non-inverting input of the first stage.
-     - dc and startup benches.
-     - not built yet (bandgap_amp)
+     - tests loop-sign and loop-sign-swapped open the loop at the amplifier
+       output and show that a higher core node turns the pass device off,
+       and the reverse with the inputs swapped (tests/bandgap_amp.test).
+     - met
    * - 12
      - A self-biased cascode load cannot sit at the pass-gate level, and its
        output resistance falls by two orders.
      - low
      - Wide-swing cascode bias for the load.
-     - operating-point check of the amplifier at every corner, and the psrr
-       bench.
-     - not built yet (bandgap_amp)
+     - A design run of the saturation margin of every amplifier device over
+       the 15 corner and temperature cases found the load cascode in
+       triode at 125 C with a 1 um pcas diode, and the diode was widened
+       to 2 um. That run is not a committed check. The psrr bench meets
+       60 dB at every case (``signoff run signoff/bandgap.toml``, 2026-12-25).
+     - met on the schematic
    * - 13
      - Each Q2 unit runs near 0.1 uA with VBE about 0.6 V at 27 C, below the
        0.65 V from which the PDK states its model valid.
@@ -142,8 +151,9 @@ built yet says so, and that part stays on the open list (signoff/pending).
        (10.7 ppm/K at tt, 41 ppm/K at hbt wcs with res bcs).
      - information
      - None needed yet. The crossing run is kept and recorded.
-     - the crossing run outside CI.
-     - not run yet
+     - the crossing run outside CI. At the five locked corners tc_box is
+       8.6 to 19.5 ppm/K on the schematic (``signoff run signoff/bandgap.toml``, 2026-12-25).
+     - crossing run not done yet
 
 2 Second review
 ===============
@@ -189,7 +199,10 @@ here and in the reason of its open item.
        replica.
      - In the fallback, the start-up also feeds the amplifier's bias
        mirror and releases it only once the pass replica carries the bias.
-     - not built yet, listed under bandgap:spec:zero_state
+     - The fallback is not used, because the amplifier compensates by
+       current buffer. A bleed device keeps the amplifier's bias net
+       alive while the pass device is off. Listed under
+       bandgap:spec:zero_state until the startup bench runs.
    * - 3
      - The start-up sense npn13G2 can see about twice its
        collector-emitter rating, and no bench checks device voltages.
@@ -198,7 +211,11 @@ here and in the reason of its open item.
        pull-up. Not simulated, because the start-up is not built.
      - An sg13_hv_nmos cascode above the sense collector, and the peak VCE
        printed in both start-up transients.
-     - not built yet, listed under cobril:cell:bandgap_startup
+     - The cascode is built (XMSC). At the operating point the sense npn
+       sits at 0.05 to 0.2 V of VCE over the 15 corner and temperature
+       cases, saturated while the Q1 copy exceeds the threshold. The peak
+       over both transients comes with the startup bench, listed under
+       bandgap:spec:zero_state.
    * - 4
      - The loop probe moves only the pass device's gate, while the replica
        that biases the amplifier sits on the same net, so the replica loop
@@ -217,3 +234,61 @@ here and in the reason of its open item.
        and at VDD - 0.6 V, printing the worst.
      - not built yet, listed under bias:spec:iout_low, bias:spec:iout_high
        and cobril:cell:bias_mirror
+
+3 Review of the amendments
+==========================
+
+The amended plan was read once more. Each finding is listed below in the
+form of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 15
+     - A forced zero state with the NMOS gates at VDD starts the block by
+       itself, so startup_open is not caught.
+     - high
+     - Every gate net is held at its own off rail: PMOS gates and the pass
+       gate at VDD, NMOS gates, the core, the Q1 node and the R2/R3 node
+       at VSS.
+     - the startup_open fault entry and a recorded forced run with the
+       start-up open.
+     - not built yet (startup bench)
+   * - 16
+     - The 30 pF fallback capacitor misses 45 degrees at ss_wcs and -40 C.
+     - high
+     - Size the fallback for a crossover at most half the Vref pole; the
+       current buffer stays the first choice.
+     - the loop bench at every corner and temperature.
+     - current buffer built, fallback not used; loop bench not built yet
+   * - 17
+     - A lower-offset amplifier does not help tc_box_mc, because npn
+       mismatch tilts Vref(T) and amplifier offset only shifts it.
+     - high
+     - Size the npn array for an npn Vref sigma of at most 6 mV, after an
+       ideal-amplifier tempco run at that count.
+     - Attempt 1 with Q1 of four units: 10 of 40 samples above 50 ppm/K,
+       worst 98.4 ppm/K, on the schematic (``signoff run signoff/bandgap.toml``, 2026-12-25, section 4.2 of the
+       bandgap datasheet).
+     - attempt 1 recorded; the larger arrays come next
+   * - 18
+     - A PTAT trim would bring r2_missized back inside the Vref window.
+     - medium
+     - r2_missized is held against tc_box, with a second entry against
+       vref_27c while there is no trim.
+     - both fault entries, caught (``signoff run signoff/bandgap.toml``, 2026-12-25).
+     - met
+   * - 19
+     - A wrapped phase lets comp_cap_deleted pass phase_margin.
+     - high
+     - The loop bench takes the unwrapped phase from the lowest frequency
+       and prints negative margins.
+     - the probe tests and both comp_cap_deleted entries.
+     - not built yet (loop bench)

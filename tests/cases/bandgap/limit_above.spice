@@ -1,0 +1,8 @@
+* ---------------------------------------------------------------------------
+* limit_above.spice     test stand-in, vref line of 50.5 ppm/K
+* ---------------------------------------------------------------------------
+
+.subckt bandgap vdd vss vref
+Bref   vref  vss  v = 1.2 + 6.06e-5 * (temper - 42.5)
+Rleak  vdd   vss  100k
+.ends

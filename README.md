@@ -36,12 +36,15 @@ The tools below must be on the PATH. The PDK is read from `$PDK_ROOT`
 ## 2 Cells
 
 The cells built so far are listed below. Their figures are given in the
-datasheet "COBRIL matched primitives".
+datasheets "COBRIL matched primitives" and "COBRIL bandgap reference".
 
 | cell | contents | configuration |
 |---|---|---|
 | npn_array | 8 x 8 npn13G2 array: Q1 (4 units) and Q2 (32 units) in common centroid inside 28 dummies, in a substrate guard ring | signoff/primitives.toml |
 | guard_ring | closed pSD substrate ring tied to vss | signoff/primitives.toml |
+| bandgap | 3.3 V bandgap reference, schematic only: npn_array core, rppd unit chains, amplifier and start-up | signoff/bandgap.toml |
+| bandgap_amp | folded-cascode amplifier with PMOS pass device and replica bias, schematic only | signoff/bandgap.toml |
+| bandgap_startup | start-up sensing the Q1 current, schematic only | signoff/bandgap.toml |
 
 ## 3 Layout of the repository
 
