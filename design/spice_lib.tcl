@@ -41,9 +41,12 @@ proc spice::run {dir name text files} {
     set failed [catch {exec ngspice -b $name.sp >& ngspice.log}]
     cd $previous
     foreach file $files {
-        if {$failed || ![file exists [file join $dir $file]]} {
-            error "$name: ngspice failed, see [file join $dir ngspice.log]"
+        if {![file exists [file join $dir $file]]} {
+            set failed 1
         }
+    }
+    if {$failed} {
+        error "$name: ngspice failed, see [file join $dir ngspice.log]"
     }
     return $dir
 }

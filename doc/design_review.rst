@@ -30,9 +30,10 @@ built yet says so, and that part stays on the open list (signoff/pending).
      - npn_dvbe_sigma on the extracted npn_array (1.27 mV against 2.0 mV,
        ``signoff run signoff/primitives.toml``). The 40-seed run of the
        ideal-amplifier core (sigma 12.97 mV, 0 of 40 outside the window,
-       section 6 of the bandgap sizing datasheet). vref_mc comes with the
-       bandgap.
-     - array built and met; core run done; vref_mc not built yet
+       section 6 of the bandgap sizing datasheet). vref_mc on the bandgap
+       schematic, 1.1952 to 1.2699 V over 40 samples
+       (``signoff run signoff/bandgap.toml``, 2026-12-25).
+     - array built and met; vref_mc met on the schematic
    * - 2
      - Keff taken from the ideal (kT/q) ln 8 misses the box optimum, because
        the model's dVBE is 2.5 % high at 27 C and 4.2 % at 125 C.
@@ -189,7 +190,8 @@ here and in the reason of its open item.
      - The tempco bench must run 40 mismatch samples at 50 ppm/K as a row
        of the project's bandgap configuration, and the core needs either a
        larger Q1 or a Keff trim to pass it.
-     - still open, listed under bandgap:spec:tc_box
+     - The row is tc_box_mc. Attempt 1 on the bandgap schematic missed it
+       in 10 of 40 samples, listed under bandgap:spec:tc_box_mc
    * - 2
      - With the fallback compensation (a capacitor from the pass gate to
        VDD) and a start-up that drives the core, the amplifier has no bias

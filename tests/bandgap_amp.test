@@ -11,13 +11,6 @@ file mkdir $folder
 
 # ---- helpers ---------------------------------------------------------------
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # simulator options of the bandgap sign-off, so that both solve alike
 proc bandgap_options {} {
     global root
@@ -43,26 +36,6 @@ proc kit_header {seed} {
     append text ".lib [file join $models cornerDIO.lib] dio_tt\n"
     append text ".option seed=$seed [bandgap_options]\n"
     return $text
-}
-
-# sample standard deviation
-proc sigma_of {values} {
-    if {[llength $values] < 2} {
-        error "a standard deviation needs two values, got [llength $values]"
-    }
-    set sum 0.0
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            error "not a number: $value"
-        }
-        set sum [expr {$sum + $value}]
-    }
-    set mean [expr {$sum / [llength $values]}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    return [expr {sqrt($squares / ([llength $values] - 1))}]
 }
 
 # pass gate with the core forced to 1.20 V and to 1.28 V, loop opened at
@@ -104,41 +77,22 @@ proc loop_sign {name swap} {
     return [expr {[dict get $values pg_high] - [dict get $values pg_low]}]
 }
 
-# ---- standard deviation ----------------------------------------------------
-
-test sigma-known {1 to 4 give the sample deviation sqrt(5/3)} -body {
-    format %.6f [sigma_of {1 2 3 4}]
-} -result 1.290994
-
-test sigma-order {the order of the values does not matter} -body {
-    expr {[sigma_of {4 1 3 2}] == [sigma_of {1 2 3 4}]}
-} -result 1
-
-test sigma-one {one value is refused} -body {
-    failure {sigma_of {0.3}}
-} -result {a standard deviation needs two values, got 1}
-
-test sigma-garbled {a word among the values is refused} -body {
-    failure {sigma_of {0.3 nan? 0.2}}
-} -result {not a number: nan?}
-
 # ---- offset over 40 mismatch samples ---------------------------------------
 
 # The amplifier alone, as a follower at the core's common mode, over the
 # seeds that the sign-off uses. The specification's budget is 0.7 mV.
 test amp-offset {input offset sigma of the amplifier alone is at most 0.7 mV} -body {
-    set deck [lrange [split [read_text \
-        [file join $root bench bandgap amp_offset.sp]] \n] 1 end]
+    set deck [deck_body [file join $root bench bandgap amp_offset.sp]]
     set offsets {}
     for {set seed 1} {$seed <= 40} {incr seed} {
         set text "* amplifier offset, seed $seed\n[kit_header $seed]"
         append text ".include [file join $root cells bandgap_amp.spice]\n"
-        append text [join $deck \n]
+        append text $deck
         set values [spice_run offset_$seed \
             [file join $folder offset_$seed] $text offset_mv]
         lappend offsets [dict get $values offset_mv]
     }
-    set sigma [sigma_of $offsets]
+    set sigma [lindex [tc_mismatch::statistics $offsets] 1]
     puts "amplifier offset over 40 samples: sigma [format %.3f $sigma] mV"
     expr {$sigma <= 0.7 ? "within" : "sigma $sigma mV"}
 } -result within
@@ -146,8 +100,7 @@ test amp-offset {input offset sigma of the amplifier alone is at most 0.7 mV} -b
 # A 1 mV source in series with the inverting input must read as 1 mV more
 # offset, which catches a wrong scale or sign of the figure.
 test amp-offset-shift {a known 1 mV input shift reads as +1 mV} -body {
-    set deck [join [lrange [split [read_text \
-        [file join $root bench bandgap amp_offset.sp]] \n] 1 end] \n]
+    set deck [deck_body [file join $root bench bandgap amp_offset.sp]]
     set text "* amplifier offset, no mismatch\n[kit_header 0]"
     append text ".include [file join $root cells bandgap_amp.spice]\n"
     set plain [dict get [spice_run offset_plain \
@@ -191,9 +144,7 @@ test fault-hbt-ratio {with equal counts Vref leaves its window at tt} -body {
     foreach cell {npn_array bandgap_amp bandgap_startup bandgap} {
         append text ".include [file join $copy cells $cell.spice]\n"
     }
-    set deck [lrange [split [read_text \
-        [file join $root bench bandgap dc.sp]] \n] 1 end]
-    append text [join $deck \n]
+    append text [deck_body [file join $root bench bandgap dc.sp]]
     set vref [dict get [spice_run hbt_ratio_dc \
         [file join $folder hbt_ratio_dc] $text vref] vref]
     expr {$vref < 1.18 ? "outside" : "vref $vref V"}

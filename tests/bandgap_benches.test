@@ -17,12 +17,9 @@ file mkdir $folder
 # returns the figures printed as "name = number".
 proc bench {name standin deck figures} {
     global folder standins benches
-    set channel [open [file join $benches $deck]]
-    set lines [lrange [split [read $channel] \n] 1 end]
-    close $channel
     set text "* bandgap bench test $name\n"
     append text ".include [file join $standins $standin]\n"
-    append text [join $lines \n]
+    append text [deck_body [file join $benches $deck]]
     return [spice_run $name [file join $folder $name] $text $figures]
 }
 
@@ -44,15 +41,8 @@ proc grid_tc {curve} {
     for {set celsius -40} {$celsius <= 125} {incr celsius 5} {
         lappend values [apply [list {T} [list expr $curve]] $celsius]
     }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    set vmin [tcl::mathfunc::min {*}$values]
-    set vmax [tcl::mathfunc::max {*}$values]
-    set mean [expr {$sum / [llength $values]}]
-    return [list [llength $values] $vmin $vmax \
-        [expr {($vmax - $vmin) / ($mean * 165) * 1e6}]]
+    return [list [llength $values] {*}[tc_mismatch::range $values] \
+        [tc_mismatch::box_tc $values 165]]
 }
 
 set tempco_figures {count vmin vmax tc_ppm}
@@ -297,10 +287,7 @@ proc unit_problems {text} {
 
 proc cell_text {} {
     global root
-    set channel [open [file join $root cells bandgap.spice]]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [read_text [file join $root cells bandgap.spice]]
 }
 
 test units-cell {the bandgap cell matches bandgap_values} -body {

@@ -72,50 +72,38 @@ proc plant {source name mode args} {
 
 # ---- ngspice runs ----------------------------------------------------------
 
+source [file join $root design spice_lib.tcl]
+source [file join $root design review tc_lib.tcl]
+
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 
-# Runs a deck in its own folder beside a copy of the kit's .spiceinit and
-# returns the figures printed as "name = number". Fails on a non-zero exit,
-# on any Error line and when one of the figures is missing.
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# a deck's lines after its title line
+proc deck_body {path} {
+    return [join [lrange [split [read_text $path] \n] 1 end] \n]
+}
+
+# Runs a deck through spice::run and returns the figures printed as
+# "name = number". Fails on a failed run, on any Error line and when one of
+# the figures is missing, because ngspice exits cleanly after some of its
+# errors. The first Error line names the cause better than the exit status.
 proc spice_run {name dir text figures} {
-    global pdk_root
-    file delete -force $dir
-    file mkdir $dir
-
-    set kit_init [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file isfile $kit_init]} {
-        error "no ngspice set-up of the kit at $kit_init"
-    }
-    file copy $kit_init [file join $dir .spiceinit]
-    set channel [open [file join $dir .spiceinit] a]
-    puts $channel "set num_threads=1"
-    close $channel
-    write_text [file join $dir run.sp] $text
-
-    set previous [pwd]
-    cd $dir
-    set failed [catch {exec env PDK=ihp-sg13g2 PDK_ROOT=$pdk_root \
-        ngspice -b run.sp >& ngspice.log} message options]
-    cd $previous
-    set status 0
-    if {$failed} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "$name: ngspice cannot start: $message"
-        }
-        set status [lindex $code 2]
-    }
-
-    set channel [open [file join $dir ngspice.log]]
-    set output [read $channel]
-    close $channel
+    spice::setup
+    set failed [catch {spice::run $dir $name $text {}} message]
+    set output [read_text [file join $dir ngspice.log]]
     foreach line [split $output \n] {
         if {[string match -nocase error* [string trim $line]]} {
             error "$name: ngspice says [string trim $line]"
         }
     }
-    if {$status != 0} {
-        error "$name: ngspice exited with status $status"
+    if {$failed} {
+        error $message
     }
 
     set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}

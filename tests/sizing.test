@@ -733,6 +733,14 @@ test spice-exit {a run that writes its file but exits with an error fails} -setu
     restore $saved
 } -result {deck: ngspice failed, see run3/ngspice.log}
 
+test spice-exit-no-files {a failed exit fails a run that names no file} -setup {
+    set saved [stand_in 1 {}]
+} -body {
+    failure_here { spice::run [file join $folder run6] deck "* deck\n" {} }
+} -cleanup {
+    restore $saved
+} -result {deck: ngspice failed, see run6/ngspice.log}
+
 test spice-second-file {a run that writes one of two files fails} -setup {
     set saved [stand_in 0 out.txt]
 } -body {
