@@ -17,11 +17,17 @@ CONFIGS          := $(filter-out %.limits.toml,$(CONFIGS))
 GDS              := $(CELLS:%=$(BUILD)/gds/%.gds)
 LAYOUT_SOURCES   := layout/lib.tcl layout/run.tcl layout/guard_ring.tcl
 
+# npn_array variants, each built from the generator's own parameters
+VARIANTS         := q16 q36
+PARAMS_q16       := core 12 q1 16
+PARAMS_q36       := core 18 q1 36
+VARIANT_GDS      := $(VARIANTS:%=$(BUILD)/gds/%/npn_array.gds)
+
 # ---- build -----------------------------------------------------------------
 
 .PHONY: all test check-rings signoff sizing sizing-values clean
 
-all: $(GDS) netlists
+all: $(GDS) $(VARIANT_GDS) netlists
 
 $(BUILD)/gds/%.gds: layout/%.tcl $(LAYOUT_SOURCES)
 	@mkdir -p $(BUILD)/magic/$* $(BUILD)/gds
@@ -31,14 +37,29 @@ $(BUILD)/gds/%.gds: layout/%.tcl $(LAYOUT_SOURCES)
 	    || { grep -A6 '^error' $(CURDIR)/$(BUILD)/magic/$*.log; exit 1; }
 	@test -s $@
 
+$(BUILD)/gds/%/npn_array.gds: layout/npn_array.tcl $(LAYOUT_SOURCES)
+	@mkdir -p $(BUILD)/magic/$*/npn_array $(BUILD)/gds/$*
+	cd $(BUILD)/magic/$*/npn_array && COBRIL_CELL=npn_array \
+	    COBRIL_OUT=$(CURDIR)/$(BUILD)/gds/$* COBRIL_PARAMS="$(PARAMS_$*)" \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/run.tcl \
+	    > $(CURDIR)/$(BUILD)/magic/$*/npn_array.log 2>&1 \
+	    || { grep -A6 '^error' $(CURDIR)/$(BUILD)/magic/$*/npn_array.log; exit 1; }
+	@test -s $@
+
 # ---- netlists --------------------------------------------------------------
 
-.PHONY: netlists
-netlists: cells/npn_array.spice
+.PHONY: netlists $(VARIANTS:%=netlist-%)
+netlists: cells/npn_array.spice $(VARIANTS:%=netlist-%)
 	@mkdir -p $(BUILD)
 	$(TCLSH) cells/npn_array.tcl > $(BUILD)/npn_array.spice
 	cmp -s $(BUILD)/npn_array.spice cells/npn_array.spice \
 	    || { echo "cells/npn_array.spice differs from its generator"; exit 1; }
+
+$(VARIANTS:%=netlist-%): netlist-%: cells/%/npn_array.spice
+	@mkdir -p $(BUILD)/$*
+	$(TCLSH) cells/npn_array.tcl $(PARAMS_$*) > $(BUILD)/$*/npn_array.spice
+	cmp -s $(BUILD)/$*/npn_array.spice cells/$*/npn_array.spice \
+	    || { echo "cells/$*/npn_array.spice differs from its generator"; exit 1; }
 
 # ---- sizing study ----------------------------------------------------------
 
@@ -58,14 +79,20 @@ sizing-values:
 test: all
 	$(TCLSH) tests/all.tcl
 
+.PHONY: rings-default $(VARIANTS:%=rings-%)
+check-rings: rings-default $(VARIANTS:%=rings-%)
+
 # The standalone ring guards the generator's default inner box.
-check-rings: $(GDS)
+rings-default: $(GDS)
 	box=$$(echo 'source layout/lib.tcl; source layout/guard_ring.tcl;\
 	    puts [dict get [guard_ring::params] inner]' | $(TCLSH)) && \
 	$(PYTHON_EXE) check/rings.py $(BUILD)/gds/guard_ring.gds guard_ring vss \
 	    cells/guard_ring.spice $$box
 	$(PYTHON_EXE) check/rings.py $(BUILD)/gds/npn_array.gds npn_array vss \
 	    cells/npn_array.spice
+
+$(VARIANTS:%=rings-%): rings-%: $(BUILD)/gds/%/npn_array.gds
+	$(PYTHON_EXE) check/rings.py $< npn_array vss cells/$*/npn_array.spice
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -2,23 +2,23 @@
 * bandgap.spice     3.3 V bandgap reference
 * ---------------------------------------------------------------------------
 * Unit counts and the rppd unit are those of design/bandgap_values.tcl. The
-* resistor chains were typed out by a shell loop from those counts, and the
-* test units-cell checks them against the file.
+* resistor chains were typed out by a short Tcl loop from those counts, and
+* the test units-cell checks them against the file.
 
 .subckt bandgap vdd vss vref
 
-* ---- bipolar pair, Q1 four units and Q2 32 units ---------------------------
+* ---- bipolar pair, Q1 36 units and Q2 288 units ---------------------------
 XQ      q1    q2    vss   npn_array
 
-* ---- amplifier and pass device -----------------------------------------------
+* ---- amplifier and pass device --------------------------------------------
 * The R2/R3 junction goes to the non-inverting input, because the pass
 * device inverts once more.
 XAMP    vdd   vss   r23   q1    vref  pg    nb    pb    ncas  pcas  bandgap_amp
 
-* ---- start-up ----------------------------------------------------------------
+* ---- start-up -------------------------------------------------------------
 XSTART  vdd   vss   q1    core  pg    bandgap_startup
 
-* ---- R4, output to core node, 18 units ----------------------------------------
+* ---- R4, output to core node, 20 units ------------------------------------
 XR4_1    vref    r4_1    vss  rppd w=1u l=8u b=0
 XR4_2    r4_1    r4_2    vss  rppd w=1u l=8u b=0
 XR4_3    r4_2    r4_3    vss  rppd w=1u l=8u b=0
@@ -36,9 +36,11 @@ XR4_14   r4_13   r4_14   vss  rppd w=1u l=8u b=0
 XR4_15   r4_14   r4_15   vss  rppd w=1u l=8u b=0
 XR4_16   r4_15   r4_16   vss  rppd w=1u l=8u b=0
 XR4_17   r4_16   r4_17   vss  rppd w=1u l=8u b=0
-XR4_18   r4_17   core    vss  rppd w=1u l=8u b=0
+XR4_18   r4_17   r4_18   vss  rppd w=1u l=8u b=0
+XR4_19   r4_18   r4_19   vss  rppd w=1u l=8u b=0
+XR4_20   r4_19   core    vss  rppd w=1u l=8u b=0
 
-* ---- R5, core node to vss, 96 units -------------------------------------------
+* ---- R5, core node to vss, 105 units --------------------------------------
 XR5_1    core    r5_1    vss  rppd w=1u l=8u b=0
 XR5_2    r5_1    r5_2    vss  rppd w=1u l=8u b=0
 XR5_3    r5_2    r5_3    vss  rppd w=1u l=8u b=0
@@ -134,9 +136,18 @@ XR5_92   r5_91   r5_92   vss  rppd w=1u l=8u b=0
 XR5_93   r5_92   r5_93   vss  rppd w=1u l=8u b=0
 XR5_94   r5_93   r5_94   vss  rppd w=1u l=8u b=0
 XR5_95   r5_94   r5_95   vss  rppd w=1u l=8u b=0
-XR5_96   r5_95   vss     vss  rppd w=1u l=8u b=0
+XR5_96   r5_95   r5_96   vss  rppd w=1u l=8u b=0
+XR5_97   r5_96   r5_97   vss  rppd w=1u l=8u b=0
+XR5_98   r5_97   r5_98   vss  rppd w=1u l=8u b=0
+XR5_99   r5_98   r5_99   vss  rppd w=1u l=8u b=0
+XR5_100  r5_99   r5_100  vss  rppd w=1u l=8u b=0
+XR5_101  r5_100  r5_101  vss  rppd w=1u l=8u b=0
+XR5_102  r5_101  r5_102  vss  rppd w=1u l=8u b=0
+XR5_103  r5_102  r5_103  vss  rppd w=1u l=8u b=0
+XR5_104  r5_103  r5_104  vss  rppd w=1u l=8u b=0
+XR5_105  r5_104  vss     vss  rppd w=1u l=8u b=0
 
-* ---- R1, core node to Q1, 33 units --------------------------------------------
+* ---- R1, core node to Q1, 39 units ----------------------------------------
 XR1_1    core    r1_1    vss  rppd w=1u l=8u b=0
 XR1_2    r1_1    r1_2    vss  rppd w=1u l=8u b=0
 XR1_3    r1_2    r1_3    vss  rppd w=1u l=8u b=0
@@ -169,9 +180,15 @@ XR1_29   r1_28   r1_29   vss  rppd w=1u l=8u b=0
 XR1_30   r1_29   r1_30   vss  rppd w=1u l=8u b=0
 XR1_31   r1_30   r1_31   vss  rppd w=1u l=8u b=0
 XR1_32   r1_31   r1_32   vss  rppd w=1u l=8u b=0
-XR1_33   r1_32   q1      vss  rppd w=1u l=8u b=0
+XR1_33   r1_32   r1_33   vss  rppd w=1u l=8u b=0
+XR1_34   r1_33   r1_34   vss  rppd w=1u l=8u b=0
+XR1_35   r1_34   r1_35   vss  rppd w=1u l=8u b=0
+XR1_36   r1_35   r1_36   vss  rppd w=1u l=8u b=0
+XR1_37   r1_36   r1_37   vss  rppd w=1u l=8u b=0
+XR1_38   r1_37   r1_38   vss  rppd w=1u l=8u b=0
+XR1_39   r1_38   q1      vss  rppd w=1u l=8u b=0
 
-* ---- R3, core node to the R2/R3 junction, 33 units ----------------------------
+* ---- R3, core node to the R2/R3 junction, 39 units ------------------------
 XR3_1    core    r3_1    vss  rppd w=1u l=8u b=0
 XR3_2    r3_1    r3_2    vss  rppd w=1u l=8u b=0
 XR3_3    r3_2    r3_3    vss  rppd w=1u l=8u b=0
@@ -204,9 +221,15 @@ XR3_29   r3_28   r3_29   vss  rppd w=1u l=8u b=0
 XR3_30   r3_29   r3_30   vss  rppd w=1u l=8u b=0
 XR3_31   r3_30   r3_31   vss  rppd w=1u l=8u b=0
 XR3_32   r3_31   r3_32   vss  rppd w=1u l=8u b=0
-XR3_33   r3_32   r23     vss  rppd w=1u l=8u b=0
+XR3_33   r3_32   r3_33   vss  rppd w=1u l=8u b=0
+XR3_34   r3_33   r3_34   vss  rppd w=1u l=8u b=0
+XR3_35   r3_34   r3_35   vss  rppd w=1u l=8u b=0
+XR3_36   r3_35   r3_36   vss  rppd w=1u l=8u b=0
+XR3_37   r3_36   r3_37   vss  rppd w=1u l=8u b=0
+XR3_38   r3_37   r3_38   vss  rppd w=1u l=8u b=0
+XR3_39   r3_38   r23     vss  rppd w=1u l=8u b=0
 
-* ---- R2, R2/R3 junction to Q2, 9 units ----------------------------------------
+* ---- R2, R2/R3 junction to Q2, 9 units ------------------------------------
 XR2_1    r23     r2_1    vss  rppd w=1u l=8u b=0
 XR2_2    r2_1    r2_2    vss  rppd w=1u l=8u b=0
 XR2_3    r2_2    r2_3    vss  rppd w=1u l=8u b=0

@@ -28,9 +28,10 @@ XMP     vref  pg    vdd   vdd   sg13_hv_pmos w=20u  l=2u  ng=4
 XMR     nb    pg    vdd   vdd   sg13_hv_pmos w=2u   l=2u  ng=1
 
 * ---- bias from the replica --------------------------------------------------
-* The bleed keeps the amplifier biased while the pass device is off, so that
-* it can pull the pass gate back down after an overshoot.
-XMBL    nb    vss   vdd   vdd   sg13_hv_pmos w=0.5u l=160u ng=1
+* No bleed feeds nb. With one, the amplifier biases itself from the zero
+* state and starts the block without the start-up, so an open start-up
+* would go unseen. After an overshoot that turns the pass device off, the
+* start-up sees the Q1 current fall and pulls the pass gate low again.
 XMB     nb    nb    vss   vss   sg13_hv_nmos w=4u   l=16u ng=1
 XMBP    pb    nb    vss   vss   sg13_hv_nmos w=4u   l=16u ng=1
 XMPB    pb    pb    vdd   vdd   sg13_hv_pmos w=2u   l=8u  ng=1
@@ -48,6 +49,9 @@ XMBK    pcas  nb    vss   vss   sg13_hv_nmos w=2u   l=16u ng=1
 XMKP    pcas  pcas  vdd   vdd   sg13_hv_pmos w=2u   l=10u ng=1
 
 * ---- current-buffer compensation --------------------------------------------
-XCC     vref  f2    cap_cmim w=32u l=32u
+* The crossover is set by the local loop through XCC, the output cascode and
+* the pass gate. At 32 um the margin fell to 29 degrees, and below about
+* 19 um the loop gain dips through 0 dB near 1 MHz, where the phase is low.
+XCC     vref  f2    cap_cmim w=21u l=21u
 
 .ends

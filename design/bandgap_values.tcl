@@ -3,13 +3,13 @@
 # ----------------------------------------------------------------------------
 
 namespace eval bandgap_values {
-    variable q1_units     4
-    variable q2_units     32
+    variable q1_units     36
+    variable q2_units     288
     variable unit_width   1e-06
     variable unit_length  8e-06
-    variable r1_units     33
+    variable r1_units     39
     variable r2_units     9
-    variable r3_units     33
-    variable r4_units     18
-    variable r5_units     96
+    variable r3_units     39
+    variable r4_units     20
+    variable r5_units     105
 }

@@ -10,8 +10,8 @@ source [file join $here spice_lib.tcl]
 
 # ---- design inputs ---------------------------------------------------------
 
-set q1_units       4
-set q2_units       32
+set q1_units       36
+set q2_units       288
 set branch_current 3e-6
 set vref_target    1.240
 set unit_width     1e-6
@@ -31,7 +31,7 @@ set unit_spread    0.1
 
 set keff_tolerance   0.01
 set fit_residual_max 0.5e-3
-set npn_sigma_budget 12.8e-3
+set npn_sigma_budget 6e-3
 set window_low       1.18
 set window_high      1.30
 

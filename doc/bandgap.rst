@@ -6,8 +6,8 @@ COBRIL bandgap reference
 =========
 
 The reference is a two-branch bandgap core on the npn_array cell, closed by
-a folded-cascode amplifier that drives a PMOS pass device. Q1 (four units)
-and Q2 (32 units) are diode-connected. The core node feeds Q1 through R1
+a folded-cascode amplifier that drives a PMOS pass device. Q1 (36 units)
+and Q2 (288 units) are diode-connected, in the q36 size of npn_array. The core node feeds Q1 through R1
 and Q2 through R3 and R2, so the amplifier forces the Q1 node and the R2/R3
 junction to one voltage and the PTAT current ΔVBE/R2 flows in both
 branches. R4 and R5 scale the core voltage up to Vref. Every resistor is a
@@ -18,10 +18,11 @@ specification before layout, so every figure below is a schematic figure.
 The R2/R3 junction goes to the non-inverting input of the first stage,
 because the pass device inverts once more. The amplifier's tail and folding
 sinks are fed from a replica of the pass device, so the block has a
-zero-current state. The start-up copies the Q1 current with an npn13G2
-whose base sits on the Q1 node, and while that copy is below the current of
-a long PMOS, an NMOS pulls the pass gate low. Compensation is by current
-buffer, with a 1.5 pF MIM capacitor from Vref into the source of the output
+zero-current state, and nothing else biases the amplifier. The start-up
+copies the Q1 current with nine npn13G2 units whose bases sit on the Q1
+node, and while that copy is below the current of a long PMOS, an NMOS pulls
+the pass gate low. Compensation is by current buffer, with a MIM capacitor
+of 21 x 21 um (about 0.66 pF) from Vref into the source of the output
 branch's NMOS cascode.
 
 1.1 Ports
@@ -54,6 +55,10 @@ nb      NMOS bias from the pass replica
 pb      PMOS tail bias
 ncas    NMOS cascode bias
 pcas    PMOS cascode bias
+x1      gate of the PMOS load (in the amplifier)
+ncs     lower ncas diode (in the amplifier)
+gpd     gate of the start-up pull-down (in the start-up)
+sc, se  collector and emitter of the start-up sense (in the start-up)
 ======  ============================================================
 
 2 Devices
@@ -64,13 +69,13 @@ The resistors and bipolars of the core are given in units.
 ======  ==================  =========  =================================
 name    device              count      between
 ======  ==================  =========  =================================
-Q1      npn13G2, Nx = 1     4          q1 and vss, in npn_array
-Q2      npn13G2, Nx = 1     32         q2 and vss, in npn_array
-R1      rppd 1 x 8 um       33         core and q1
+Q1      npn13G2, Nx = 1     36         q1 and vss, in npn_array q36
+Q2      npn13G2, Nx = 1     288        q2 and vss, in npn_array q36
+R1      rppd 1 x 8 um       39         core and q1
 R2      rppd 1 x 8 um       9          r23 and q2
-R3      rppd 1 x 8 um       33         core and r23
-R4      rppd 1 x 8 um       18         vref and core
-R5      rppd 1 x 8 um       96         core and vss
+R3      rppd 1 x 8 um       39         core and r23
+R4      rppd 1 x 8 um       20         vref and core
+R5      rppd 1 x 8 um       105        core and vss
 ======  ==================  =========  =================================
 
 The amplifier uses sg13_hv MOS devices and MIM capacitors only. W is the
@@ -87,7 +92,6 @@ XML1/2  pmos  40       8       4     cascoded load
 XMK1/2  pmos  4        2       1     load cascodes
 XMP     pmos  20       2       4     pass device
 XMR     pmos  2        2       1     pass replica, feeds nb
-XMBL    pmos  0.5      160     1     bleed into nb
 XMB     nmos  4        16      1     nb diode
 XMBP    nmos  4        16      1     pb current
 XMPB    pmos  2        8       1     pb diode
@@ -97,7 +101,7 @@ XMCN0   nmos  4        4       1     lower ncas diode
 XCN     cmim  20 x 20                ncas decoupling
 XMBK    nmos  2        16      1     pcas current
 XMKP    pmos  2        10      1     pcas diode
-XCC     cmim  32 x 32                compensation
+XCC     cmim  21 x 21                compensation
 ======  ====  =======  ======  ====  ==========================================
 
 The start-up is listed below.
@@ -105,7 +109,7 @@ The start-up is listed below.
 ======  =======  =======  ======  ====  ======================================
 name    type     W (um)   L (um)  ng    role
 ======  =======  =======  ======  ====  ======================================
-XQS     npn13G2  Nx = 1                 sense, base on q1
+XQS     npn13G2  9 x Nx = 1             sense, base on q1
 XRE     rhigh    0.5      28            sense emitter degeneration
 XMSC    nmos     4        1       1     cascode above the sense collector
 XMTH    pmos     0.5      320     1     threshold current
@@ -120,41 +124,46 @@ see at most about 2 V. With a single diode they saw 2.5 V at ff_bcs and
 the supply rejection fell to 53 dB there. The capacitor on ncas keeps that
 high-impedance node quiet. Without it a start-up transient oscillated near
 25 kHz at tt. The input pair, sinks and loads are sized for the offset of
-section 4.3.
+section 4.3. The compensation capacitor is sized in section 4.4. A bleed
+device that kept nb alive with the pass device off was removed, because
+with it the amplifier biased itself from the zero state and started the
+block without the start-up (section 4.5). After an overshoot that turns the
+pass device off, the start-up sees the Q1 current fall and pulls the pass
+gate low again.
 
 3 Operating point
 =================
 
-The operating point below is at tt, 27 C and 3.3 V with the bench load.
+The operating point below is at tt, 27 C and 3.3 V with the bench load,
+from an ngspice operating point of the committed cells.
 
 ==============================  ==========
 quantity                        value
 ==============================  ==========
-Vref                            1.2397 V
-core node                       0.8585 V
-Q1 node and R2/R3 junction      0.6566 V
-Q2 node                         0.6016 V
-pass gate                       2.379 V
-pass current                    11.2 uA
+Vref                            1.2410 V
+core node                       0.8369 V
+Q1 node and R2/R3 junction      0.5984 V
+Q2 node                         0.5434 V
+pass gate                       2.385 V
+pass current                    10.7 uA
 Q1 branch current               2.88 uA
-tail current                    2.83 uA
-sink current (each)             2.27 uA
-replica current                 1.16 uA
-bleed current                   0.29 uA
+tail current                    2.18 uA
+sink current (each)             1.75 uA
+replica current                 1.11 uA
 start-up draw                   0.27 uA
-pull-down current               0.07 pA
-supply current                  20.3 uA
+pull-down current               0.02 pA
+supply current                  17.8 uA
 ==============================  ==========
 
-Over the 15 corner and temperature cases of section 4, the pull-down
-carries at most 0.06 nA at the operating point, and the start-up draws
-0.17 to 0.49 uA. The start-up current is the sense copy of the Q1 current,
-set by the emitter resistor. With a 24 um resistor it reached 0.52 uA at
-ff_bcs and 125 C, so the resistor was lengthened to 28 um. The copy then
-exceeds the threshold current by 1.8 times at ff_bcs and -40 C and by 3.2
-times at tt and 27 C. The sense npn13G2 sits at 0.05 to 0.2 V of VCE at the
-operating point, because it is saturated while the copy exceeds the
-threshold current.
+The start-up draw is the sense copy of the Q1 current, set by the emitter
+resistor, and it exceeds the threshold current (0.090 uA) by 3.0 times. The
+sense has one unit for every four Q1 units, nine in all, so that the copy
+stays the same fraction of the Q1 current as in the first revision. A
+scratch check of the copy against the threshold with the pull-down gate
+held at 1 V gave 1.70 times at ff_bcs and -40 C for these counts (1.8 with
+four Q1 units), and the pull-down carried at most 0.02 nA at the operating
+point over the 15 corner and temperature cases. That check ran with the
+amplifier of the first revision and is not committed.
 
 4 Figures
 =========
@@ -164,25 +173,28 @@ threshold current.
 
 The figures below come from the sign-off run of this revision
 (``signoff run signoff/bandgap.toml``, 2026-12-25), on the schematic. Vref
-and tc are at 27 C, and the supply current and PSRR at -40, 27 and 125 C.
+and tc are at 27 C. The other columns are the least or greatest of -40, 27
+and 125 C at each corner.
 
-========  ====  =========  ==========  ==================  ==================
-corner    VDD   Vref (V)   tc (ppm/K)  Idd (uA)            PSRR 1 kHz (dB)
-========  ====  =========  ==========  ==================  ==================
-tt        3.3   1.2397     8.64        19.0 / 20.3 / 22.4  77.7 / 76.7 / 75.6
-ss_wcs    3.0   1.2463     19.50       17.2 / 18.4 / 20.3  76.9 / 76.1 / 74.4
-ff_bcs    3.6   1.2356     13.91       21.2 / 22.6 / 24.8  78.6 / 77.3 / 75.7
-sf        3.3   1.2397     8.59        19.1 / 20.4 / 22.4  77.2 / 76.2 / 74.9
-fs        3.3   1.2397     8.67        18.9 / 20.3 / 22.3  78.2 / 77.3 / 76.2
-========  ====  =========  ==========  ==================  ==================
+========  ====  ========  ==========  ========  =========  =======  =========  ========
+corner    VDD   Vref (V)  tc (ppm/K)  Idd (uA)  PSRR (dB)  PM (deg)  settle (us) Q1 (uA)
+========  ====  ========  ==========  ========  =========  =======  =========  ========
+tt        3.3   1.2410    7.45        20.3      74.6       64.3     6.48       2.23
+ss_wcs    3.0   1.2474    18.36       18.6      70.1       58.3     6.46       2.03
+ff_bcs    3.6   1.2369    13.34       22.3      78.2       71.7     6.01       2.46
+sf        3.3   1.2409    8.02        20.2      73.4       64.5     6.48       2.23
+fs        3.3   1.2410    6.92        20.3      75.9       64.2     5.85       2.23
+========  ====  ========  ==========  ========  =========  =======  =========  ========
 
-Every binding row that these benches measure is met on the schematic at
-every corner and temperature: Vref within 1.18 to 1.30 V, tc at most
-50 ppm/K, Idd at most 40 uA and PSRR at least 60 dB. Phase margin, settling
-and the zero-current state have no bench yet.
+Idd and settle are the greatest of the three temperatures, and PSRR, PM
+and the Q1 current (icore_min_ua) the least. Every binding row is met on
+the schematic at every corner and temperature: Vref within 1.18 to 1.30 V,
+tc at most 50 ppm/K, Idd at most 40 uA, PSRR at least 60 dB, phase margin at
+least 45 degrees, settling within 20 us and at least 1 uA of Q1 current
+20 us after both starts.
 
-4.2 Mismatch
-------------
+4.2 Mismatch and the tempco attempts
+------------------------------------
 
 The same run took 40 mismatch samples at tt with fixed seeds. The results
 are summarized below.
@@ -190,71 +202,236 @@ are summarized below.
 =====================  =========  =========  =========  ===================
 figure                 least      greatest   sigma      outside the limit
 =====================  =========  =========  =========  ===================
-Vref at 27 C (V)       1.1952     1.2699     0.0181     0 of 40
-tc (ppm/K)             7.50       98.39                 10 of 40 above 50
+Vref at 27 C (V)       1.2265     1.2528     0.0078     0 of 40
+tc (ppm/K)             7.08       37.27                 0 of 40 above 50
 =====================  =========  =========  =========  ===================
 
-vref_mc is met. tc_box_mc is missed. This is attempt 1, with Q1 of four
-units and Q2 of 32, and it changes nothing to pass. npn13G2 saturation
-current mismatch tilts Vref(T) in proportion to absolute temperature, and
-amplifier offset, being nearly constant over temperature, cannot remove
-that tilt. The next attempts enlarge the npn array.
+vref_mc and tc_box_mc are met. npn13G2 saturation-current mismatch tilts
+Vref(T) in proportion to absolute temperature, and amplifier offset, being
+nearly constant over temperature, shifts the curve without tilting it, so
+each attempt below enlarged the npn array. Every attempt changed the design
+and none changed the bench. The first two figures of each attempt come from
+its 40-sample tempco run on the bandgap schematic.
+
+=======  ===================================  =========  ========  =====================
+attempt  change                               worst tc   samples   ideal-amplifier study
+                                              (ppm/K)    above 50
+=======  ===================================  =========  ========  =====================
+1        Q1 4 and Q2 32 units (npn_array)     98.4       10 of 40  96.1 ppm/K, 6 of 40
+2        Q1 16 and Q2 128 (q16), R1 and R3    62.3       3 of 40   46.3 ppm/K, 0 of 40
+         37 units, R4 19, R5 100, four sense
+         units
+3        Q1 36 and Q2 288 (q36), R1 and R3    37.3       0 of 40
+         39 units, R4 20, R5 105, nine sense
+         units
+=======  ===================================  =========  ========  =====================
+
+The ideal-amplifier study (``tclsh design/review/tc_mismatch.tcl``, with the
+counts as arguments) holds the core with an ideal amplifier and ideal
+resistors, so only the bipolars vary. At 16 and 128 units it gave a Vref
+sigma of 6.39 mV and no sample above the limit, but the bandgap schematic
+with the same counts failed three samples. The sign-off's tempco decks of
+attempt 2 were then run once more with one mismatch library at a time
+(seeds 1 to 40, ngspice in a scratch folder, not a committed run). With the
+bipolar mismatch alone the lowest Vref over temperature had a sigma of
+9.6 mV, 1.5 times the study's figure, and two samples exceeded 50 ppm/K.
+The MOS mismatch alone gave 6.8 mV and the rppd mismatch alone 1.7 mV, and
+neither took any sample above 16 ppm/K. The cause of the larger bipolar
+share has not been found. Attempt 3 met the row with 13 ppm/K to spare, so no trim is
+needed. If the row is missed again (for instance after layout), trimming the
+PTAT gain (R2 or R3) at 27 C is the remedy, because it removes an error
+proportional to absolute temperature.
 
 4.3 Amplifier offset
 --------------------
 
 The amplifier alone, as a follower at a common mode of 0.66 V with the pass
-current of the core, has an input offset sigma of 0.539 mV over 40
+current of the core, has an input offset sigma of 0.545 mV over 40
 mismatch samples at tt and 27 C, against a budget of 0.7 mV (test
-amp-offset in tests/bandgap_amp.test, bench/bandgap/amp_offset.sp). With
-sinks of 6 x 16 um, loads of 20 x 4 um and a pair of 40 x 5 um, the same
-run gave 1.02 mV over 39 samples, and the 40th settled 57 mV off, so the
-devices were enlarged.
+amp-offset in tests/bandgap_amp.test, bench/bandgap/amp_offset.sp). The
+amplifier has a zero-current state of its own, so the offset bench starts
+its operating point from the regulating point of the bandgap with a
+.nodeset. With sinks of 6 x 16 um, loads of 20 x 4 um and a pair of
+40 x 5 um, an earlier run gave 1.02 mV over 39 samples, and the 40th settled
+57 mV off, so the devices were enlarged.
 
-4.4 Supply rejection against the plan's formula
+4.4 Loop gain
+-------------
+
+The loop bench (bench/bandgap/loop.tcl) cuts the netlist at the pass gate.
+It moves the gates of the pass device and of its replica onto a new net,
+which it finds by the terminal nets pg and vref, and places a probe between
+that net and the amplifier output. The loop gain is combined from a
+voltage and a current injection on one operating point, T = (Tv Ti - 1) /
+(Tv + Ti + 2), and its phase is unwrapped from 10 mHz. The margins from
+the sign-off run are listed below.
+
+========  ==================  ====================  ====================
+corner    PM (deg)            crossover (MHz)       T at 1 kHz (dB)
+          -40 / 27 / 125 C    -40 / 27 / 125 C      -40 / 27 / 125 C
+========  ==================  ====================  ====================
+tt        64.3 / 64.7 / 64.4  3.49 / 3.22 / 2.87    79.4 / 77.9 / 76.1
+ss_wcs    58.3 / 58.7 / 58.4  3.41 / 3.15 / 2.81    79.1 / 77.6 / 75.8
+ff_bcs    71.8 / 72.2 / 71.7  3.53 / 3.26 / 2.91    79.6 / 78.2 / 76.3
+sf        64.5 / 64.9 / 64.5  3.46 / 3.20 / 2.85    79.4 / 77.9 / 76.1
+fs        64.2 / 64.7 / 64.3  3.52 / 3.25 / 2.89    79.4 / 77.9 / 76.1
+========  ==================  ====================  ====================
+
+The crossover is set by the local loop through the compensation capacitor,
+the output cascode and the pass gate, roughly at gm_pass Cc / (2π C_pg
+C_vref), and not by the input pair. Because the pass device carries only
+about 11 uA into the 10 pF load, the output pole sits near 80 kHz, and the
+loop gain of the main loop dips to a plateau between 1 and 3 MHz with its
+phase recovering there. With the 32 um capacitor of the first revision the
+margin was 29 to 38 degrees at every case. The capacitor was swept at every
+corner and temperature (``signoff sim signoff/bandgap.toml loop`` on copies
+with the size changed, with the bleed of the first revision still in place)
+and gave the least margins below.
+
+===============  ======  ======  ======  ======  ======  ======  ======
+Cc side (um)     16      18      19      20      21      22.6    26
+===============  ======  ======  ======  ======  ======  ======  ======
+least PM (deg)   -10.3   25.0    50.8    66.2    60.7    53.4    41.8
+===============  ======  ======  ======  ======  ======  ======  ======
+
+Above 20 um the margin falls as the crossover rises into the high-frequency
+poles. Below 20 um the plateau drops under 0 dB at ff_bcs, and the
+crossover jumps down to about 1 MHz, where the phase is still low. 21 um
+was taken, about 20 % of area above that edge. The margin was compared
+once with a second simulation at tt and 27 C, an L-C break at the pass gate
+(1e12 H for the bias, 1 F coupling an AC source) with copies of the pass
+and replica gates loading the amplifier output, voltage injection only. It
+gave 64.2 degrees at 3.23 MHz against 64.7 degrees at 3.22 MHz from the
+bench, and 79.0 dB against 77.9 dB at 1 kHz. The L-C deck was run in a
+scratch folder and is not committed. Without the copies of the gate loads,
+the same break read 7.9 degrees at 27.8 MHz on the first revision, so a
+voltage-only break at this node must carry them.
+
+4.5 Start-up
+------------
+
+The startup bench (bench/bandgap/startup.sp) runs two transients in one
+deck. The first ramps the supply from 0 to VDD in 1 us and gives the
+settling time after the end of the ramp, within 1 % of Vref at 60 us. The
+second starts from a forced zero state with the supply at VDD, every PMOS
+gate and the pass gate held at VDD and every NMOS gate, the core, the Q1
+node and the R2/R3 junction at VSS by .ic without uic. The Q1 branch
+current is read 20 us after each start from the voltage across R1 and one
+rppd unit of the bench held at the middle of the chain. Against a 0 V
+source inside a copy of the cell it agreed within 13 ppm at tt and 27 C,
+on the revision with 33 R1 units.
+
+The sign-off run gives the figures below (least or greatest of -40, 27 and
+125 C).
+
+========  ==============  =====================  ==================
+corner    settle (us)     Q1 current (uA)        sense VCE peak (V)
+========  ==============  =====================  ==================
+tt        4.77 to 6.48    2.23 to 3.82           0.975
+ss_wcs    4.61 to 6.46    2.03 to 3.48           0.833
+ff_bcs    4.96 to 6.01    2.46 to 4.23           1.119
+sf        4.76 to 6.48    2.23 to 3.82           0.960
+fs        4.77 to 5.85    2.23 to 3.82           0.992
+========  ==============  =====================  ==================
+
+The start-up sense npn13G2 peaks at 1.12 V of VCE (ff_bcs, 125 C), within
+its 1.6 V rating. Vref overshoots to 3.26 V, close to VDD, for about 1 us in
+both starts at tt and 27 C, because the pull-down takes the pass gate to
+ground until the core is up. No row limits this, and a block that takes
+Vref as its own reference sees it.
+
+With the start-up pull-down opened (fault startup_open), the lesser Q1
+current 20 us after the two starts stayed between -1.5 and -0.1 nA at every
+corner and temperature (section 6). The first revision kept a bleed
+device on nb, and with it the block started from the forced zero state
+without the start-up at -40 and 27 C (2.88 uA at tt and 27 C), so the bleed
+was removed.
+
+4.6 Supply rejection against the plan's formula
 -----------------------------------------------
 
 Section 5.4 of the plan estimates PSRR(f) as gm1 β / (1/Z_N + 2πf C_gate).
-At tt and 27 C the operating point gives gm1 = 23.8 uS for each input
-device, β = 0.093 from Vref to the amplifier inputs at 1 kHz with the loop
-opened at the amplifier output, and Z_N = 6.9 GOhm at the pass gate with
-the bias nets held. Counting as C_gate only the capacitance from the pass
-gate to ground and to Vref (13 fF, mostly the output cascode's drain), the
-formula gives 82.4 dB. Counting the whole gate capacitance of the pass
-device and its replica (137 fF), most of which sits against VDD, it gives
-68.1 dB. The psrr bench gives 76.7 dB, between the two.
+This comparison was made on the first revision (32 um compensation
+capacitor, bleed on nb, Q1 of four units) and has not been repeated. At tt
+and 27 C the operating point gave gm1 = 23.8 uS for each input device,
+β = 0.093 from Vref to the amplifier inputs at 1 kHz with the loop opened at
+the amplifier output, and Z_N = 6.9 GOhm at the pass gate with the bias
+nets held. Counting as C_gate only the capacitance from the pass gate to
+ground and to Vref (13 fF, mostly the output cascode's drain), the formula
+gave 82.4 dB. Counting the whole gate capacitance of the pass device and
+its replica (137 fF), most of which sits against VDD, it gave 68.1 dB. The
+psrr bench gave 76.7 dB, between the two.
+
+4.7 Crossings
+-------------
+
+The crossings of the plan were run once outside CI on this revision with
+the configuration design/crossings/bandgap.toml, which adds the corners
+below to the sign-off configuration (``signoff sim
+design/crossings/bandgap.toml dc|tempco|startup --corner C --samples 0``).
+Vref is at the corner's temperature, and the other columns are the worst of
+-40, 27 and 125 C. The startup bench sets its own temperatures, so
+slow_cold runs it at 3.0 V with the slow models over the same three
+temperatures as ss_wcs.
+
+============  =======  ====  =====  ======  ========  ==========  ======  =========  ========
+corner        process  res   hbt    VDD     T (C)     Vref (V)    tc      settle     Q1 (uA)
+                                                                  (ppm/K) (us)
+============  =======  ====  =====  ======  ========  ==========  ======  =========  ========
+slow_cold     ss       wcs   wcs    3.0     -40       1.2448      18.36   6.46       2.03
+fast_hot_low  ff       bcs   bcs    3.0     125       1.2348      13.47   6.19       2.46
+sf_rbcs_hwcs  sf       bcs   wcs    3.3     27        1.2536      34.90   6.22       2.46
+sf_rwcs_hbcs  sf       wcs   bcs    3.3     27        1.2308      28.54   6.20       2.03
+fs_rbcs_hwcs  fs       bcs   wcs    3.3     27        1.2537      36.86   6.26       2.46
+fs_rwcs_hbcs  fs       wcs   bcs    3.3     27        1.2309      27.23   6.23       2.03
+============  =======  ====  =====  ======  ========  ==========  ======  =========  ========
+
+The capacitor corner follows the resistor corner in each crossing. Every
+row that these benches measure is met at every crossing, with Idd from 14.8
+to 22.4 uA, so no corner was added to the sign-off configuration. The
+highest tc, 36.9 ppm/K, is at bcs resistors against wcs bipolars, as the
+plan expected. The start-up was also run with an adverse amplifier offset
+of three sigma (+1.62 and -1.62 mV in series with the non-inverting input,
+in scratch copies not committed) at ss_wcs, ff_bcs, slow_cold and
+fast_hot_low. The block started in every case, with at least 1.93 uA of Q1
+current 20 us after both starts and settling within 6.6 us.
 
 5 Simulation settings
 =====================
 
 Every bench runs with reltol=1e-5, itl1=1000, itl2=500 and rshunt=1e12.
 Each rppd unit of the PDK carries a thermal node tied only by 1e-12 W/K,
-and with 189 units the operating point at 125 C fails in Newton, gmin and
-source stepping alike. rshunt puts 1 pS from every node to ground, which
-lets it converge. Where the operating point converges without it (tt at
-27 C, ss_wcs and sf at -40 C, ff_bcs at 27 C), rshunt raises Vref by 20 to
-27 uV and the supply current by about 1 nA. A temperature sweep point that needs more than the
-default 50 iterations is otherwise taken unconverged and the sweep
-alternates between two branches, so itl2 is raised. The npn13G2 instances
-run with selft=0, because the model's self-heating network gives a NaN in
-ngspice 45. An extracted netlist will carry the PDK's default again.
+and with the 189 units of the first revision the operating point at 125 C
+failed in Newton, gmin and source stepping alike. rshunt puts 1 pS from
+every node to ground, which lets it converge. On that revision, where the
+operating point converged without it (tt at 27 C, ss_wcs and sf at -40 C,
+ff_bcs at 27 C), rshunt raised Vref by 20 to 27 uV and the supply current by
+about 1 nA. A temperature sweep point that needs more than the default 50
+iterations is otherwise taken unconverged and the sweep alternates between
+two branches, so itl2 is raised. The npn13G2 instances run with selft=0,
+because the model's self-heating network gives a NaN in ngspice 45. An
+extracted netlist will carry the PDK's default again.
 
 6 Faults
 ========
 
-The fault entries below apply a patch to a copy of the project.
+The fault entries below apply a patch to a copy of the project, and each
+was caught in the sign-off run of this revision (``signoff run
+signoff/bandgap.toml``, 2026-12-25).
 
-==================  ===========================  ==============  ===========
-fault               patch                        row             result
-==================  ===========================  ==============  ===========
-r2_missized         R2 of 11 units instead of 9  tc_box          caught
-r2_missized_vref    the same                     vref_27c        caught
-hbt_ratio_1to1      four Q2 units, as Q1         vref_27c        see below
-==================  ===========================  ==============  ===========
+==========================  ======================================  ============  =====================================
+fault                       patch                                   row           figure under the fault
+==========================  ======================================  ============  =====================================
+r2_missized                 R2 of 11 units instead of 9             tc_box        296 to 329 ppm/K
+r2_missized_vref            the same                                vref_27c      1.135 to 1.145 V
+hbt_ratio_1to1              36 Q2 units, as Q1, the rest dummies    vref_27c      0.763 to 0.807 V
+startup_open                pull-down drain on a net of its own     zero_state    -1.5 to -0.1 nA of Q1 current
+comp_cap_deleted            XCC removed                             phase_margin  -120.8 to -117.9 degrees
+comp_cap_deleted_settling   the same                                settling      59.0 us (Vref never settles)
+==========================  ======================================  ============  =====================================
 
-With equal Q1 and Q2 counts the core has no PTAT term. Vref falls to 0.79
-to 0.82 V at four corners, but at ss_wcs the block has no settled state
-(Vref wanders between 0.76 and 0.83 V in a transient) and ngspice finds no
-operating point, and signoff counts a run without a value as an error
-rather than as a caught fault. The entry stays open with that reason, and
-the test fault-hbt-ratio holds the patched copy below 1.18 V at tt.
+Each figure is the range over the corners (and temperatures, where the
+row has them). With Q1 of four units, equal counts left the core without a
+settled state at ss_wcs and the hbt_ratio_1to1 entry without a value there.
+With Q1 of 36 units every corner has an operating point, and the entry is
+caught at all five. The test fault-hbt-ratio applies the same patch at tt.

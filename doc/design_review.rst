@@ -31,7 +31,7 @@ built yet says so, and that part stays on the open list (signoff/pending).
        ``signoff run signoff/primitives.toml``). The 40-seed run of the
        ideal-amplifier core (sigma 12.97 mV, 0 of 40 outside the window,
        section 6 of the bandgap sizing datasheet). vref_mc on the bandgap
-       schematic, 1.1952 to 1.2699 V over 40 samples
+       schematic with Q1 of 36 units, 1.2265 to 1.2528 V over 40 samples
        (``signoff run signoff/bandgap.toml``, 2026-12-25).
      - array built and met; vref_mc met on the schematic
    * - 2
@@ -50,9 +50,10 @@ built yet says so, and that part stays on the open list (signoff/pending).
      - high
      - Current-buffer compensation into the NMOS cascode source, or a
        capacitor from the pass gate to VDD as fallback.
-     - psrr bench at every corner and temperature, 74.4 to 78.6 dB on the
-       schematic (``signoff run signoff/bandgap.toml``, 2026-12-25), compared with the PSRR formula of the plan in
-       section 4.4 of the bandgap datasheet.
+     - psrr bench at every corner and temperature, 70.1 to 80.7 dB on the
+       schematic (``signoff run signoff/bandgap.toml``, 2026-12-25). The
+       plan's PSRR formula was compared on the first revision (section 4.6
+       of the bandgap datasheet).
      - current buffer built and met on the schematic; layout not built yet
    * - 4
      - A start-up that senses the core voltage leaves a stable state at
@@ -61,28 +62,36 @@ built yet says so, and that part stays on the open list (signoff/pending).
      - Sense the core branch current with an npn13G2 copying Q1 and release
        above one third of nominal.
      - The dc operating point lands in the regulating state at every corner
-       and temperature with no .nodeset or .ic (``signoff run signoff/bandgap.toml``, 2026-12-25). The startup bench
-       over temperature and the crossing run with three-sigma adverse
-       offsets come next.
-     - start-up built; startup bench not built yet
+       and temperature with no .nodeset or .ic. The startup bench gives at
+       least 2.03 uA of Q1 current 20 us after both starts at every corner
+       and temperature (``signoff run signoff/bandgap.toml``, 2026-12-25),
+       and at least 1.93 uA with three-sigma adverse offsets at the slow,
+       fast and crossing corners (section 4.7 of the bandgap datasheet).
+     - met on the schematic
    * - 5
      - A supply ramp can start the block without any start-up, so a ramp
        alone cannot catch an open start-up.
      - medium
      - The startup bench adds a forced zero state (.ic without uic on the
        pass gate, bias nets and core), with those nets labelled.
-     - the startup_open fault entry, and a recorded forced run with the fault
-       that stays near 0 uA.
-     - not built yet (bandgap_startup)
+     - the startup_open fault entry, caught by zero_state (``signoff run
+       signoff/bandgap.toml``, 2026-12-25). With the pull-down opened the
+       Q1 current stays between -1.5 and -0.1 nA 20 us after both starts at
+       every corner and temperature (section 6 of the bandgap datasheet). The bleed device
+       on nb started the block by itself and was removed for this.
+     - met on the schematic
    * - 6
      - A plain deck cannot cut a net of the extracted netlist, so the
        loop-gain probe cannot be placed.
      - high
      - A command bench that writes its own deck and moves the pass device's
        gate onto the probe. Inner nets are labelled.
-     - tests of the probe-insertion script, and the probe against an ideal
-       two-pole loop of known phase margin.
-     - not built yet (loop bench)
+     - tests/bandgap_loop.test: the script on a netlist with a pass device
+       and a replica, missing nets, ideal two-pole loops of 45 and 60
+       degrees within 0.1 degree, a three-pole loop at -20.9 degrees, a
+       reversed sign. phase_margin 58.3 to 72.2 degrees on the schematic
+       (``signoff run signoff/bandgap.toml``, 2026-12-25).
+     - loop bench built; met on the schematic
    * - 7
      - A MOS dummy with only its gate tied is kept by LVS and reported as an
        extra device.
@@ -114,9 +123,10 @@ built yet says so, and that part stays on the open list (signoff/pending).
      - medium
      - No series resistor in the output. A filter capacitor only on the core
        node, with its pole three times above the crossover.
-     - vref_27c, met on the schematic with no series resistor and no core
-       filter capacitor (``signoff run signoff/bandgap.toml``, 2026-12-25). The loop bench comes next.
-     - met on the schematic; loop bench not built yet
+     - vref_27c and phase_margin, met on the schematic with no series
+       resistor and no core filter capacitor (``signoff run
+       signoff/bandgap.toml``, 2026-12-25).
+     - met on the schematic
    * - 11
      - Following the plan's input naming at the first stage makes the loop
        positive, because the PMOS pass device inverts once more.
@@ -135,7 +145,8 @@ built yet says so, and that part stays on the open list (signoff/pending).
        the 15 corner and temperature cases found the load cascode in
        triode at 125 C with a 1 um pcas diode, and the diode was widened
        to 2 um. That run is not a committed check. The psrr bench meets
-       60 dB at every case (``signoff run signoff/bandgap.toml``, 2026-12-25).
+       60 dB at every case (``signoff run signoff/bandgap.toml``,
+       2026-12-25).
      - met on the schematic
    * - 13
      - Each Q2 unit runs near 0.1 uA with VBE about 0.6 V at 27 C, below the
@@ -152,9 +163,12 @@ built yet says so, and that part stays on the open list (signoff/pending).
        (10.7 ppm/K at tt, 41 ppm/K at hbt wcs with res bcs).
      - information
      - None needed yet. The crossing run is kept and recorded.
-     - the crossing run outside CI. At the five locked corners tc_box is
-       8.6 to 19.5 ppm/K on the schematic (``signoff run signoff/bandgap.toml``, 2026-12-25).
-     - crossing run not done yet
+     - the crossing run outside CI (section 4.7 of the bandgap datasheet):
+       tc_box 13.5 to 36.9 ppm/K at the six crossings, the highest at bcs
+       resistors against wcs bipolars. At the five locked corners tc_box is
+       6.9 to 18.4 ppm/K on the schematic (``signoff run
+       signoff/bandgap.toml``, 2026-12-25).
+     - crossing run recorded; every row met
 
 2 Second review
 ===============
@@ -190,8 +204,10 @@ here and in the reason of its open item.
      - The tempco bench must run 40 mismatch samples at 50 ppm/K as a row
        of the project's bandgap configuration, and the core needs either a
        larger Q1 or a Keff trim to pass it.
-     - The row is tc_box_mc. Attempt 1 on the bandgap schematic missed it
-       in 10 of 40 samples, listed under bandgap:spec:tc_box_mc
+     - The row is tc_box_mc. Attempts 1 and 2 (Q1 of 4 and 16 units)
+       missed it in 10 and 3 of 40 samples, and attempt 3 (Q1 of 36 units)
+       met it with 37.3 ppm/K at worst (section 4.2 of the bandgap
+       datasheet)
    * - 2
      - With the fallback compensation (a capacitor from the pass gate to
        VDD) and a start-up that drives the core, the amplifier has no bias
@@ -202,9 +218,13 @@ here and in the reason of its open item.
      - In the fallback, the start-up also feeds the amplifier's bias
        mirror and releases it only once the pass replica carries the bias.
      - The fallback is not used, because the amplifier compensates by
-       current buffer. A bleed device keeps the amplifier's bias net
-       alive while the pass device is off. Listed under
-       bandgap:spec:zero_state until the startup bench runs.
+       current buffer. The bleed device that kept nb alive was removed,
+       because it started the block without the start-up. An overshoot that
+       turns the pass device off is caught by the start-up, which senses
+       the Q1 current and pulls the pass gate low. The startup bench meets
+       zero_state at every corner and temperature (``signoff run
+       signoff/bandgap.toml``, 2026-12-25). No bench forces such an
+       overshoot on its own.
    * - 3
      - The start-up sense npn13G2 can see about twice its
        collector-emitter rating, and no bench checks device voltages.
@@ -215,18 +235,21 @@ here and in the reason of its open item.
        printed in both start-up transients.
      - The cascode is built (XMSC). At the operating point the sense npn
        sits at 0.05 to 0.2 V of VCE over the 15 corner and temperature
-       cases, saturated while the Q1 copy exceeds the threshold. The peak
-       over both transients comes with the startup bench, listed under
-       bandgap:spec:zero_state.
+       cases, saturated while the Q1 copy exceeds the threshold. The startup
+       bench prints the peak over both transients, at most 1.12 V at ff_bcs
+       and 125 C (``signoff run signoff/bandgap.toml``, 2026-12-25).
    * - 4
      - The loop probe moves only the pass device's gate, while the replica
        that biases the amplifier sits on the same net, so the replica loop
        bypasses the probe.
-     - Not simulated, because the amplifier and the loop bench are not
-       built.
+     - Holds. Breaking only the pass device's drain gave a loop gain whose
+       phase rises by 90 degrees as its magnitude falls, a right-half-plane
+       pole: the replica's self-bias loop is unstable on its own while the
+       main loop is open.
      - The loop script moves the gates of the pass device and its replica
        together onto the probe, and is tested on a netlist with both.
-     - not built yet, listed under bandgap:spec:phase_margin
+     - built; test loop bench cases in tests/bandgap_loop.test, and
+       phase_margin met on the schematic
    * - 5
      - The bias distribution is tested at one operating point, so neither
        a zero-current start nor the output compliance is checked.
@@ -260,26 +283,29 @@ form of the first review.
      - Every gate net is held at its own off rail: PMOS gates and the pass
        gate at VDD, NMOS gates, the core, the Q1 node and the R2/R3 node
        at VSS.
-     - the startup_open fault entry and a recorded forced run with the
-       start-up open.
-     - not built yet (startup bench)
+     - the startup_open fault entry, caught, and the forced run with the
+       start-up open, -1.5 to -0.1 nA (section 6 of the bandgap datasheet).
+     - met on the schematic
    * - 16
      - The 30 pF fallback capacitor misses 45 degrees at ss_wcs and -40 C.
      - high
      - Size the fallback for a crossover at most half the Vref pole; the
        current buffer stays the first choice.
-     - the loop bench at every corner and temperature.
-     - current buffer built, fallback not used; loop bench not built yet
+     - the loop bench at every corner and temperature, 58.3 to 72.2
+       degrees with the current buffer.
+     - current buffer met on the schematic, fallback not used
    * - 17
      - A lower-offset amplifier does not help tc_box_mc, because npn
        mismatch tilts Vref(T) and amplifier offset only shifts it.
      - high
      - Size the npn array for an npn Vref sigma of at most 6 mV, after an
        ideal-amplifier tempco run at that count.
-     - Attempt 1 with Q1 of four units: 10 of 40 samples above 50 ppm/K,
-       worst 98.4 ppm/K, on the schematic (``signoff run signoff/bandgap.toml``, 2026-12-25, section 4.2 of the
-       bandgap datasheet).
-     - attempt 1 recorded; the larger arrays come next
+     - Three attempts, each recorded in section 4.2 of the bandgap
+       datasheet: Q1 of 4 units (10 of 40 above 50 ppm/K, worst 98.4), 16
+       units (3 of 40, worst 62.3) and 36 units (0 of 40, worst 37.3 ppm/K,
+       ``signoff run signoff/bandgap.toml``, 2026-12-25). The ideal-amplifier
+       study at 16 units predicted 6.39 mV of Vref sigma and no failure.
+     - met on the schematic with Q1 of 36 units
    * - 18
      - A PTAT trim would bring r2_missized back inside the Vref window.
      - medium
@@ -292,5 +318,7 @@ form of the first review.
      - high
      - The loop bench takes the unwrapped phase from the lowest frequency
        and prints negative margins.
-     - the probe tests and both comp_cap_deleted entries.
-     - not built yet (loop bench)
+     - the probe tests (a three-pole loop prints -20.9 degrees, and a
+       copy of the script with ph() in place of cph() failed them) and both comp_cap_deleted
+       entries, caught (``signoff run signoff/bandgap.toml``, 2026-12-25).
+     - met

@@ -52,9 +52,10 @@ guard ring at both ends. Note that extraction gives the npn13G2 wiring no
 resistance, so this symmetry is held by construction. Collector and base of
 each active unit are tied by a Metal1 link and taken up to one Metal3 track
 per column (q1 to the left of the unit, q2 to the right). The q2 tracks meet
-above the ring and the q1 tracks below it.
+above the ring and the q1 tracks below it, on bars that also run under the
+port labels in the middle of the cell.
 
-The generator takes the core size (2 to 8) and the Q1 count. A Q1 count that
+The generator takes the core size (2 to 18) and the Q1 count. A Q1 count that
 cannot be placed in mirrored pairs about the centre (an odd count in an even
 core) is refused, as is a core with no Q2 left.
 
@@ -93,6 +94,139 @@ sampling error of a 40-sample sigma is about 11 %).
 
 Note that at 3 uA each Q2 unit runs near 0.1 uA with VBE about 0.6 V at
 27 C, below the 0.65 V from which the PDK states its npn13G2 model valid.
+
+1.5 Variant q16
+---------------
+
+The q16 variant is the same cell, npn_array with the same ports, generated
+with the parameters core 12 and q1 16. Its 12 x 12 core holds Q1 (16 units)
+and Q2 (128 units), so J1/J2 is 8 as in the default cell, and it is
+surrounded by a ring of 52 dummies and the substrate guard ring. The
+variant's GDS is built by ``make`` into build/gds/q16/npn_array.gds. Its
+schematic cells/q16/npn_array.spice is written by
+``tclsh cells/npn_array.tcl core 12 q1 16``, and ``make netlists`` fails
+when the committed copy differs from that output. A bench or a cell that
+includes this schematic in place of cells/npn_array.spice gets the variant.
+
+The map below is drawn from the top row down. Q1 fills the inner 4 x 4 of
+the core, which is the set of core places within 1.5 pitches of the
+centre in x and y, so Q1, Q2 and the dummies share one centroid.
+
+.. code-block:: text
+
+   DDDDDDDDDDDDDD
+   D222222222222D
+   D222222222222D
+   D222222222222D
+   D222222222222D
+   D222211112222D
+   D222211112222D
+   D222211112222D
+   D222211112222D
+   D222222222222D
+   D222222222222D
+   D222222222222D
+   D222222222222D
+   DDDDDDDDDDDDDD
+
+The cell measures 96.66 x 105.54 um, 10201 um2. The figures below come
+from ``signoff run signoff/primitives_q16.toml`` (run primitives-q16,
+2026-12-25) on the extracted netlist, each corner at 27 C, and the sigma
+from 40 mismatch samples at tt.
+
+===========================  =============================  ===========  ====
+figure                       result                         limit        unit
+===========================  =============================  ===========  ====
+DRC                          no violation                   none
+LVS                          196 devices and 3 ports match  match
+wiring capacitance           287.3                                       fF
+dVBE, tt                     55.04                          52 to 58     mV
+dVBE, ss_wcs                 55.05                          52 to 58     mV
+dVBE, ff_bcs                 55.04                          52 to 58     mV
+dVBE, sf and fs              55.04                          52 to 58     mV
+dVBE sigma, 40 samples, tt   0.84                           at most 2.0  mV
+===========================  =============================  ===========  ====
+
+With 10 % saturation-current spread in every unit, Q1 alone gives 0.65 mV
+and Q2 0.23 mV, or 0.69 mV together. The 40-sample sigma lies about two of
+its own sampling errors (0.08 mV) above that, and 300 samples give 0.73 mV
+(``signoff sim signoff/primitives_q16.toml npn --corner tt --samples 300``).
+The ring check passes with 2320 contacts and all 196 emitters inside the
+ring (``make check-rings``).
+
+Note that at 3 uA each Q2 unit of the variant runs near 23 nA with VBE
+about 0.57 V at 27 C (v(q2) of the npn bench at tt), further below the
+model's stated range than in the default cell.
+
+1.6 Variant q36
+---------------
+
+The q36 variant is npn_array again, with the same ports, generated with the
+parameters core 18 and q1 36. Its 18 x 18 core holds Q1 (36 units) and Q2
+(288 units), so J1/J2 is 8, inside a ring of 76 dummies and the substrate
+guard ring. ``make`` builds its GDS into build/gds/q36/npn_array.gds. Its
+schematic cells/q36/npn_array.spice is written by
+``tclsh cells/npn_array.tcl core 18 q1 36``, and ``make netlists`` fails
+when the committed copy differs from that output.
+
+The map below is drawn from the top row down. Q1 takes the 32 core places
+within 2.92 pitches of the centre (the inner 6 x 6 without its corners) and
+four of the twelve places at 3.54 pitches, in mirrored pairs. The map breaks
+that tie by angle, so two corners of the 6 x 6 square are given up for two
+places beside its sides. Q1, Q2 and the dummies still share one centroid.
+
+.. code-block:: text
+
+   DDDDDDDDDDDDDDDDDDDD
+   D222222222222222222D
+   D222222222222222222D
+   D222222222222222222D
+   D222222222222222222D
+   D222222222222222222D
+   D222222222222222222D
+   D222222211111222222D
+   D222222111111222222D
+   D222222111111122222D
+   D222221111111222222D
+   D222222111111222222D
+   D222222111112222222D
+   D222222222222222222D
+   D222222222222222222D
+   D222222222222222222D
+   D222222222222222222D
+   D222222222222222222D
+   D222222222222222222D
+   DDDDDDDDDDDDDDDDDDDD
+
+The cell measures 136.86 x 148.20 um, 20283 um2. The figures below come
+from ``signoff run signoff/primitives_q36.toml`` (run primitives-q36,
+2026-12-25) on the extracted netlist, each corner at 27 C, and the sigma
+from 40 mismatch samples at tt.
+
+===========================  =============================  ===========  ====
+figure                       result                         limit        unit
+===========================  =============================  ===========  ====
+DRC                          no violation                   none
+LVS                          400 devices and 3 ports match  match
+wiring capacitance           646.3                                       fF
+dVBE, tt                     55.04                          52 to 58     mV
+dVBE, ss_wcs                 55.05                          52 to 58     mV
+dVBE, ff_bcs                 55.04                          52 to 58     mV
+dVBE, sf and fs              55.04                          52 to 58     mV
+dVBE sigma, 40 samples, tt   0.39                           at most 2.0  mV
+===========================  =============================  ===========  ====
+
+With 10 % saturation-current spread in every unit, Q1 alone gives 0.43 mV
+and Q2 0.15 mV, or 0.46 mV together. The 40-sample sigma lies about one of
+its own sampling errors (0.05 mV) below that, and 300 samples give 0.47 mV
+(``signoff sim signoff/primitives_q36.toml npn --corner tt --samples 300``).
+The ring check passes with 3296 contacts and all 400 emitters inside the
+ring (``make check-rings``).
+
+Note that at 3 uA each Q2 unit of the variant runs near 10 nA with VBE
+about 0.54 V and each Q1 unit near 83 nA with VBE about 0.60 V at 27 C
+(v(q2) and v(q1) of the npn bench at tt), so both groups lie below the
+model's stated range.
 
 2 guard_ring
 ============
@@ -151,8 +285,8 @@ necks of 0.145 and 0.155 um against 0.15 and 0.16 um, Metal1 moved off the
 cuts, a contact gap of 1.005 um against 0.995 um, devices moved out, flattened,
 renamed or deleted, a second label on an island, a second ring that is open
 or empty, and a run on the ring subcell alone. They also build and check
-rings of 0.6 and 5.0 um and cores of 2 and 8. The ring_opened fault entry
-leaves one side of every ring out, which LVS still matches.
+rings of 0.6 and 5.0 um and cores of 2, 5, 8, 12 and 18. The ring_opened
+fault entry leaves one side of every ring out, which LVS still matches.
 
 3 Sign-off
 ==========
@@ -162,3 +296,16 @@ schematic in LVS, and both give extracted netlists, in
 ``signoff run signoff/primitives.toml`` (2026-12-25, verdict SIGNOFF OPEN,
 because mos_pair, cascode_mirror and the standalone guard_ring LVS are still
 open).
+
+The q16 variant has a configuration of its own, signoff/primitives_q16.toml
+(run primitives-q16), which includes the same limits file and signs off
+npn_array alone. It is clean in DRC and LVS and gives its extracted netlist
+(section 1.5). Its rows pair_offset_sigma and mirror_ratio fail as in
+primitives, and pending rows named primitives do not reach a run of another
+configuration file, so they must be listed under primitives-q16 as well. With
+such rows the verdict is SIGNOFF OPEN.
+
+The q36 variant is signed off in the same way by signoff/primitives_q36.toml
+(run primitives-q36), with its own pending rows for pair_offset_sigma and
+mirror_ratio. It is clean in DRC and LVS, meets npn_dvbe and npn_dvbe_sigma
+(section 1.6), and its verdict is SIGNOFF OPEN (2026-12-25).

@@ -16,9 +16,12 @@ every resistor is a chain of identical rppd units, so that
 where n1 to n5 are the unit counts of R1 to R5. The study design/sizing.tcl
 takes every value of the core from ngspice runs of the kit's own devices and
 writes the unit counts to design/bandgap_values.tcl, which the schematic and
-the layout read. Every figure in this datasheet was printed by ``make sizing``
-in the run stamped 2026-12-25 12:07:12, with ngspice-45 and the PDK in
-/opt/pdk.
+the layout read. Every figure in sections 1 to 7 of this datasheet was
+printed by ``make sizing`` in the run stamped 2026-12-25 12:07:12, with
+ngspice-45 and the PDK in /opt/pdk, for Q1 of four units and Q2 of 32.
+Section 9 gives the present sizing.
+
+
 
 1 Worked figures
 ================
@@ -225,7 +228,30 @@ The items below stay open after this study.
 
 * The prediction has not been compared with the bandgap schematic, which
   does not exist yet.
-* The array is sized here for Q1 of four units and Q2 of 32. The architecture
-  (section 5.3) sizes it for an npn sigma of at most 6 mV, 16 to 18 Q1 units,
-  to hold the box TC in every mismatch sample. The study takes the unit
-  counts as inputs, so it will size that array when it is chosen.
+* Sections 1 to 7 are for Q1 of four units and Q2 of 32. The array chosen
+  after three attempts is sized in section 9.
+* Nothing checks that the Q1 and Q2 counts of the study match the array
+  that the bandgap schematic includes.
+
+9 Present sizing, Q1 of 36 units
+================================
+
+The mismatch tempco row of the specification was met only with a larger
+array (section 4.2 of the bandgap datasheet), so the study now runs with
+Q1 of 36 units and Q2 of 288, at the same density ratio of 8, and with the
+plan's npn sigma budget of 6 mV. ``make sizing`` in the run stamped
+2026-12-25 20:45:27 printed the figures below, and every check of the study
+held. The tables of sections 1 to 7 were not regenerated for these counts.
+
+===================================  ============
+quantity                             value
+===================================  ============
+Keff of the box optimum              8.0585
+Keff of the units                    8.0667 (+0.10 %)
+alpha of the units                   1.1905
+Vref at 27 C, predicted              1.2410 V
+Vref at 27 C, ideal-amplifier core   1.2409 V
+Keff of the least box TC, circuit    8.0555 (units 0.14 % off)
+npn sigma of Vref, 40 seeds          4.67 mV (first order 4.88 mV)
+unit counts R1 / R2 / R3 / R4 / R5   39 / 9 / 39 / 20 / 105
+===================================  ============

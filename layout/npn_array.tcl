@@ -30,7 +30,7 @@ namespace eval npn_array {
 proc npn_array::params {args} {
     variable defaults
     set params [cobril::merge_params npn_array $defaults $args]
-    set core [cobril::require_int core [dict get $params core] 2 8]
+    set core [cobril::require_int core [dict get $params core] 2 18]
     set q1 [cobril::require_int q1 [dict get $params q1] \
         1 [expr {$core * $core - 1}]]
 
@@ -231,6 +231,12 @@ proc npn_array::draw {name params kit} {
             lappend q2_span [expr {$x + $tx1}] [expr {$x + $tx2}]
         }
     }
+
+    # Each bar also runs under its pin in the middle, which a single track
+    # of Q1 (an odd core with Q1 in its centre column) would miss.
+    set xm [expr {($ox1 + $ox2) / 2.0}]
+    lappend q1_span [expr {$xm - 0.5}] [expr {$xm + 0.5}]
+    lappend q2_span [expr {$xm - 0.5}] [expr {$xm + 0.5}]
     set q1_span [lsort -real $q1_span]
     set q2_span [lsort -real $q2_span]
     cobril::rect metal3 [lindex $q1_span 0] [lindex $q1_bar 0] \
@@ -239,7 +245,6 @@ proc npn_array::draw {name params kit} {
         [lindex $q2_span end] [lindex $q2_bar 1]
 
     # ports
-    set xm [expr {($ox1 + $ox2) / 2.0}]
     cobril::pin q1 1 metal3 [expr {$xm - 0.5}] [lindex $q1_bar 0] \
         [expr {$xm + 0.5}] [lindex $q1_bar 1]
     cobril::pin q2 2 metal3 [expr {$xm - 0.5}] [lindex $q2_bar 0] \

@@ -39,7 +39,9 @@ proc kit_header {seed} {
 }
 
 # pass gate with the core forced to 1.20 V and to 1.28 V, loop opened at
-# the amplifier output; swap exchanges the amplifier inputs
+# the amplifier output; swap exchanges the amplifier inputs. The amplifier
+# is biased from the pass replica, so with the pass device off it would
+# have no bias at all. The opened copy feeds nb 0.3 uA to keep it live.
 proc loop_sign {name swap} {
     global root folder
     set core [read_text [file join $root cells bandgap.spice]]
@@ -50,22 +52,24 @@ proc loop_sign {name swap} {
     set inputs [expr {$swap ? "q1    r23 " : "r23   q1  "}]
     set core [string map [list $line \
         "XAMP    vdd   vss   $inputs  vamp  pg " \
-        ".ends" "Rvamp   vamp  vss   110k\n.ends"] $core]
+        ".ends" "Rvamp   vamp  vss   110k\nIlive   vdd   nb    0.3u\n.ends"] $core]
 
     set text "* loop sign $name\n[kit_header 0]"
-    foreach cell {npn_array bandgap_amp bandgap_startup} {
+    foreach cell {q36/npn_array bandgap_amp bandgap_startup} {
         append text ".include [file join $root cells $cell.spice]\n"
     }
     append text $core\n
     append text [join {
         "Vdd     vdd   0     3.3"
-        "Vforce  vref  0     1.20"
+        ".param  vcore = 1.20"
+        "Vforce  vref  0     {vcore}"
         "Xdut    vdd   0     vref  bandgap"
         ".control"
         "op"
         "let pg_low = v(xdut.pg)"
         "print pg_low"
-        "alter vforce dc = 1.28"
+        "alterparam vcore = 1.28"
+        "reset"
         "op"
         "let pg_high = v(xdut.pg)"
         "print pg_high"
@@ -131,8 +135,8 @@ test loop-sign-swapped {swapped inputs turn it on instead} -body {
 
 # ---- equal Q1 and Q2 counts ------------------------------------------------
 
-# Stands in for the sign-off fault at the typical corner, where the patched
-# core still has an operating point.
+# The patch of the sign-off fault entry at the typical corner alone, so that
+# a broken patch shows in the tests before the sign-off runs.
 test fault-hbt-ratio {with equal counts Vref leaves its window at tt} -body {
     set copy [file join $folder hbt_ratio]
     file mkdir $copy
@@ -141,7 +145,7 @@ test fault-hbt-ratio {with equal counts Vref leaves its window at tt} -body {
     exec patch -s -p1 -d $copy -i $patch
 
     set text "* equal counts\n[kit_header 0]"
-    foreach cell {npn_array bandgap_amp bandgap_startup bandgap} {
+    foreach cell {q36/npn_array bandgap_amp bandgap_startup bandgap} {
         append text ".include [file join $copy cells $cell.spice]\n"
     }
     append text [deck_body [file join $root bench bandgap dc.sp]]

@@ -129,6 +129,125 @@ test map-core5-q1-3 {after the centre, Q1 takes the places below and above it} -
     DDDDDDD
 } \n]
 
+test map-core12-q1-16 {sixteen Q1 fill the inner 4 x 4 of a 12 x 12 core} -body {
+    join [npn_array::map 12 16] \n
+} -result [join {
+    DDDDDDDDDDDDDD
+    D222222222222D
+    D222222222222D
+    D222222222222D
+    D222222222222D
+    D222211112222D
+    D222211112222D
+    D222211112222D
+    D222211112222D
+    D222222222222D
+    D222222222222D
+    D222222222222D
+    D222222222222D
+    DDDDDDDDDDDDDD
+} \n]
+
+test map-core12-counts {the 12 x 12 map is 14 x 14 with 16, 128 and 52 devices} -body {
+    set rows [npn_array::map 12 16]
+    list [llength $rows] [string length [lindex $rows 0]] \
+        [count_of $rows 1] [count_of $rows 2] [count_of $rows D]
+} -result {14 14 16 128 52}
+
+test map-core12-centroid {in the 12 x 12 map Q1, Q2 and the dummies share one centroid} -body {
+    set rows [npn_array::map 12 16]
+    lmap kind {1 2 D} { lrange [npn_array::centroid $rows $kind] 1 2 }
+} -result {{6.5 6.5} {6.5 6.5} {6.5 6.5}}
+
+test map-core12-q1-14 {fourteen Q1 leave out the last diagonal pair of the inner 4 x 4} -body {
+    join [npn_array::map 12 14] \n
+} -result [join {
+    DDDDDDDDDDDDDD
+    D222222222222D
+    D222222222222D
+    D222222222222D
+    D222222222222D
+    D222211122222D
+    D222211112222D
+    D222211112222D
+    D222221112222D
+    D222222222222D
+    D222222222222D
+    D222222222222D
+    D222222222222D
+    DDDDDDDDDDDDDD
+} \n]
+
+test map-core18-q1-36 {36 Q1 take the central places of an 18 x 18 core} -body {
+    join [npn_array::map 18 36] \n
+} -result [join {
+    DDDDDDDDDDDDDDDDDDDD
+    D222222222222222222D
+    D222222222222222222D
+    D222222222222222222D
+    D222222222222222222D
+    D222222222222222222D
+    D222222222222222222D
+    D222222111112222222D
+    D222222111111222222D
+    D222221111111222222D
+    D222222111111122222D
+    D222222111111222222D
+    D222222211111222222D
+    D222222222222222222D
+    D222222222222222222D
+    D222222222222222222D
+    D222222222222222222D
+    D222222222222222222D
+    D222222222222222222D
+    DDDDDDDDDDDDDDDDDDDD
+} \n]
+
+test map-core18-counts {the 18 x 18 map is 20 x 20 with 36, 288 and 76 devices} -body {
+    set rows [npn_array::map 18 36]
+    list [llength $rows] [string length [lindex $rows 0]] \
+        [count_of $rows 1] [count_of $rows 2] [count_of $rows D]
+} -result {20 20 36 288 76}
+
+test map-core18-centroid {in the 18 x 18 map Q1, Q2 and the dummies share one centroid} -body {
+    set rows [npn_array::map 18 36]
+    lmap kind {1 2 D} { lrange [npn_array::centroid $rows $kind] 1 2 }
+} -result {{9.5 9.5} {9.5 9.5} {9.5 9.5}}
+
+# Twelve core places lie 3.54 pitches from the centre, and the last four Q1
+# are drawn from them, so the farthest Q1 and the nearest Q2 tie.
+test map-core18-central {no Q2 of the 18 x 18 map lies nearer the centre than a Q1} -body {
+    set rows [npn_array::map 18 36]
+    set far(1) 0.0
+    set near(2) 1e9
+    for {set row 1} {$row <= 18} {incr row} {
+        for {set col 1} {$col <= 18} {incr col} {
+            set distance [expr {($row - 9.5) ** 2 + ($col - 9.5) ** 2}]
+            switch [string index [lindex $rows $row] $col] {
+                1 { set far(1) [expr {max($far(1), $distance)}] }
+                2 { set near(2) [expr {min($near(2), $distance)}] }
+            }
+        }
+    }
+    list $far(1) $near(2)
+} -result {12.5 12.5}
+
+test map-core18-q1-34 {34 Q1 leave out the last mirrored pair of the 36} -body {
+    set wide [npn_array::map 18 36]
+    set narrow [npn_array::map 18 34]
+    set moved {}
+    for {set row 0} {$row < 20} {incr row} {
+        for {set col 0} {$col < 20} {incr col} {
+            set before [string index [lindex $wide $row] $col]
+            set after [string index [lindex $narrow $row] $col]
+            if {$before ne $after} {
+                lappend moved "$row,$col $before$after"
+            }
+        }
+    }
+    set moved
+} -result {{7,7 12} {12,12 12}}
+
 test map-centroid {Q1, Q2 and the dummies share one centroid} -body {
     set rows [npn_array::map 6 4]
     lmap kind {1 2 D} { lrange [npn_array::centroid $rows $kind] 1 2 }
@@ -141,6 +260,34 @@ test map-centroid-wide {every legal Q1 count of a 6 x 6 core is centred} -body {
         foreach kind {1 2} {
             lassign [npn_array::centroid $rows $kind] count x y
             if {$x != 3.5 || $y != 3.5} {
+                lappend off "$q1/$kind"
+            }
+        }
+    }
+    set off
+} -result {}
+
+test map-centroid-core12 {every legal Q1 count of a 12 x 12 core is centred} -body {
+    set off {}
+    for {set q1 2} {$q1 <= 142} {incr q1 2} {
+        set rows [npn_array::map 12 $q1]
+        foreach kind {1 2} {
+            lassign [npn_array::centroid $rows $kind] count x y
+            if {$x != 6.5 || $y != 6.5} {
+                lappend off "$q1/$kind"
+            }
+        }
+    }
+    set off
+} -result {}
+
+test map-centroid-core18 {every legal Q1 count of an 18 x 18 core is centred} -body {
+    set off {}
+    for {set q1 2} {$q1 <= 322} {incr q1 2} {
+        set rows [npn_array::map 18 $q1]
+        foreach kind {1 2} {
+            lassign [npn_array::centroid $rows $kind] count x y
+            if {$x != 9.5 || $y != 9.5} {
                 lappend off "$q1/$kind"
             }
         }
@@ -179,16 +326,42 @@ test params-default {the defaults pass with a 6 x 6 core} -body {
 
 test params-core-low {a core of 1 is just below the limit} -body {
     failure { npn_array::params core 1 q1 1 }
-} -result {core must lie between 2 and 8, got 1}
+} -result {core must lie between 2 and 18, got 1}
 
-test params-core-high {a core of 9 is just above the limit} -body {
-    failure { npn_array::params core 9 }
-} -result {core must lie between 2 and 8, got 9}
+test params-core-high {a core of 19 is just above the limit} -body {
+    failure { npn_array::params core 19 }
+} -result {core must lie between 2 and 18, got 19}
 
-test params-core-edges {cores of 2 and 8 are allowed} -body {
+test params-core-high-q36 {a core of 19 is refused with the q36 Q1 count} -body {
+    failure { npn_array::params core 19 q1 37 }
+} -result {core must lie between 2 and 18, got 19}
+
+test params-core-edges {cores of 2 and 18 are allowed} -body {
     list [dict get [npn_array::params core 2 q1 2] core] \
-         [dict get [npn_array::params core 8] core]
-} -result {2 8}
+         [dict get [npn_array::params core 18] core]
+} -result {2 18}
+
+test params-core12-q1-16 {the q16 variant passes its parameters} -body {
+    set params [npn_array::params core 12 q1 16]
+    list [dict get $params core] [dict get $params q1] [dict get $params ring]
+} -result {12 16 1.0}
+
+test params-core12-q1-most {142 Q1 is the most a 12 x 12 core places} -body {
+    list [dict get [npn_array::params core 12 q1 142] q1] \
+         [failure { npn_array::params core 12 q1 143 }] \
+         [failure { npn_array::params core 12 q1 144 }]
+} -result {142 {q1 = 143 has no common centroid in a 12 x 12 core: an even core needs an even Q1 count} {q1 must lie between 1 and 143, got 144}}
+
+test params-core18-q1-36 {the q36 variant passes its parameters} -body {
+    set params [npn_array::params core 18 q1 36]
+    list [dict get $params core] [dict get $params q1] [dict get $params ring]
+} -result {18 36 1.0}
+
+test params-core18-q1-most {322 Q1 is the most an 18 x 18 core places} -body {
+    list [dict get [npn_array::params core 18 q1 322] q1] \
+         [failure { npn_array::params core 18 q1 323 }] \
+         [failure { npn_array::params core 18 q1 324 }]
+} -result {322 {q1 = 323 has no common centroid in a 18 x 18 core: an even core needs an even Q1 count} {q1 must lie between 1 and 323, got 324}}
 
 test params-q1-low {a Q1 count of 0 is just below the limit} -body {
     failure { npn_array::params q1 0 }

@@ -59,6 +59,38 @@ proc compare_roles {expected output} {
 }
 
 set default_map [npn_array::map 6 4]
+set q16_map     [npn_array::map 12 16]
+set q16_array   [file join $build gds q16 npn_array.gds]
+set q36_map     [npn_array::map 18 36]
+set q36_array   [file join $build gds q36 npn_array.gds]
+set magicrc     [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+
+# GDS of npn_array built with other parameters. A build still going after
+# 120 s is stopped and fails.
+proc build_array {name params} {
+    global build magicrc root
+    set folder [file join $build tests layout $name]
+    set gds [file join $folder npn_array.gds]
+    file mkdir $folder
+    file delete $gds
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {
+            exec env PDK=ihp-sg13g2 COBRIL_CELL=npn_array COBRIL_OUT=$folder \
+                COBRIL_PARAMS=$params \
+                timeout 120 magic -dnull -noconsole -rcfile $magicrc \
+                [file join $root layout run.tcl] 2>@1
+        } output]
+    } finally {
+        cd $here
+    }
+    if {$status || ![file exists $gds]} {
+        error "building npn_array ($params) failed:\
+            [lsearch -all -inline [split $output \n] {error:*}]"
+    }
+    return $gds
+}
 
 # ---- built array -----------------------------------------------------------
 
@@ -75,6 +107,60 @@ test roles-map {every instance has the terminal nets of its map place} -body {
 test roles-guard-ring {the guard ring holds no npn13G2} -body {
     roles $guard guard_ring
 } -result {0 {instances 0}}
+
+# ---- q16 variant -----------------------------------------------------------
+
+test roles-q16-count {the built q16 array lists 196 instances} -body {
+    lassign [roles $q16_array npn_array] status output
+    list $status [lindex [split $output \n] end] [llength [split $output \n]]
+} -result {0 {instances 196} 197}
+
+test roles-q16-map {every q16 instance has the terminal nets of its map place} -body {
+    lassign [roles $q16_array npn_array] status output
+    list $status [compare_roles [expected_roles $q16_map] $output]
+} -result {0 {}}
+
+test roles-q16-default-map {the q16 array differs from the default map} -body {
+    lassign [roles $q16_array npn_array] status output
+    lrange [compare_roles [expected_roles $default_map] $output] 0 1
+} -result {{expected 64 instances, got 196} {0.000 7.110: expected 'C=vss B=vss E=vss', got '53.600 0.000 C=vss B=vss E=vss'}}
+
+# ---- q36 variant -----------------------------------------------------------
+
+test roles-q36-count {the built q36 array lists 400 instances} -body {
+    lassign [roles $q36_array npn_array] status output
+    list $status [lindex [split $output \n] end] [llength [split $output \n]]
+} -result {0 {instances 400} 401}
+
+test roles-q36-map {every q36 instance has the terminal nets of its map place} -body {
+    lassign [roles $q36_array npn_array] status output
+    list $status [compare_roles [expected_roles $q36_map] $output]
+} -result {0 {}}
+
+test roles-q36-groups {the q36 array has 36 units on q1, 288 on q2 and 76 dummies} -body {
+    lassign [roles $q36_array npn_array] status output
+    list $status [regexp -all -line {C=q1 B=q1 E=vss$} $output] \
+        [regexp -all -line {C=q2 B=q2 E=vss$} $output] \
+        [regexp -all -line {C=vss B=vss E=vss$} $output]
+} -result {0 36 288 76}
+
+test roles-q36-q16-map {the q36 array differs from the q16 map} -body {
+    lassign [roles $q36_array npn_array] status output
+    lrange [compare_roles [expected_roles $q16_map] $output] 0 1
+} -result {{expected 196 instances, got 400} {0.000 7.110: expected 'C=vss B=vss E=vss', got '93.800 0.000 C=vss B=vss E=vss'}}
+
+test roles-q16-q36-map {the q16 array differs from the q36 map} -body {
+    lassign [roles $q16_array npn_array] status output
+    lrange [compare_roles [expected_roles $q36_map] $output] 0 1
+} -result {{expected 400 instances, got 196} {93.800 0.000: expected 'C=vss B=vss E=vss', got '0.000 7.110 C=vss B=vss E=vss'}}
+
+# An odd core with three Q1 has them all in its centre column, so the q1
+# bar reaches its pin in the middle only by running under it.
+test roles-odd-core {three Q1 in one column of a 5 x 5 core reach q1} -body {
+    set gds [build_array core5_q1_3 {core 5 q1 3}]
+    lassign [roles $gds npn_array] status output
+    list $status [compare_roles [expected_roles [npn_array::map 5 3]] $output]
+} -result {0 {}}
 
 # ---- planted faults --------------------------------------------------------
 
@@ -164,6 +250,36 @@ test straps-equal {one Metal2 strap per row, all of one length, ring to ring} -b
     }
     list $status [lindex $lines end] $bad
 } -result {0 {straps 8} {}}
+
+# The q16 ring's outer edge lies at 13 x 6.70 + 4.75 = 91.85 um.
+test straps-q16-equal {the q16 array has 14 straps, all of one length, ring to ring} -body {
+    lassign [run_python [file join $root tests cases strap_lengths.py] $q16_array npn_array] \
+        status output
+    set lines [split $output \n]
+    set bad {}
+    for {set row 0} {$row < 14} {incr row} {
+        set want [format "%.3f -4.750 91.850 96.600" [expr {$row * 7.11 - 0.785}]]
+        if {[lindex $lines $row] ne $want} {
+            lappend bad "row $row: [lindex $lines $row]"
+        }
+    }
+    list $status [lindex $lines end] $bad
+} -result {0 {straps 14} {}}
+
+# The q36 ring's outer edge lies at 19 x 6.70 + 4.75 = 132.05 um.
+test straps-q36-equal {the q36 array has 20 straps, all of one length, ring to ring} -body {
+    lassign [run_python [file join $root tests cases strap_lengths.py] $q36_array npn_array] \
+        status output
+    set lines [split $output \n]
+    set bad {}
+    for {set row 0} {$row < 20} {incr row} {
+        set want [format "%.3f -4.750 132.050 136.800" [expr {$row * 7.11 - 0.785}]]
+        if {[lindex $lines $row] ne $want} {
+            lappend bad "row $row: [lindex $lines $row]"
+        }
+    }
+    list $status [lindex $lines end] $bad
+} -result {0 {straps 20} {}}
 
 test straps-missing {a missing GDS stops the strap listing} -body {
     lassign [run_python [file join $root tests cases strap_lengths.py] \

@@ -161,6 +161,49 @@ test sizes-array-core8 {an 8 x 8 core with four Q1 passes} -body {
     ring_check $gds npn_array [schematic array_core8 core 8 q1 4]
 } -result {0 {rings: PASS npn_array vss}}
 
+test sizes-array-core12 {a 12 x 12 core with sixteen Q1 passes} -body {
+    set gds [variant array_core12 npn_array {core 12 q1 16}]
+    ring_check $gds npn_array [schematic array_core12 core 12 q1 16]
+} -result {0 {rings: PASS npn_array vss}}
+
+test sizes-array-core12-devices {the ring of the 12 x 12 core encloses all 196 devices} -body {
+    set gds [variant array_core12 npn_array {core 12 q1 16}]
+    lassign [ring_run $gds npn_array [schematic array_core12 core 12 q1 16]] status output
+    list $status [lsearch -all -inline [split $output \n] {devices:*}] \
+        [lsearch -all -inline [split $output \n] {ring 1: encloses*}]
+} -result {0 {{devices: 196 npn13G2 emitters and 0 MOS gates found by layers, 196 inside a ring}} {{ring 1: encloses 196 devices}}}
+
+test sizes-array-core12-q16-schematic {the 12 x 12 core fails against the 6 x 6 schematic} -body {
+    ring_check [variant array_core12 npn_array {core 12 q1 16}] npn_array $array_spice
+} -result {1 {rings: FAIL npn_array vss: the layout holds 196 npn13G2 emitters, schematic npn_array holds 64}}
+
+test sizes-array-core5 {a 5 x 5 core with three Q1 in one column passes} -body {
+    set gds [variant array_core5 npn_array {core 5 q1 3}]
+    ring_check $gds npn_array [schematic array_core5 core 5 q1 3]
+} -result {0 {rings: PASS npn_array vss}}
+
+test sizes-array-core18 {an 18 x 18 core with 36 Q1 passes} -body {
+    set gds [variant array_core18 npn_array {core 18 q1 36}]
+    ring_check $gds npn_array [schematic array_core18 core 18 q1 36]
+} -result {0 {rings: PASS npn_array vss}}
+
+test sizes-array-core18-devices {the ring of the 18 x 18 core encloses all 400 devices} -body {
+    set gds [variant array_core18 npn_array {core 18 q1 36}]
+    lassign [ring_run $gds npn_array [schematic array_core18 core 18 q1 36]] status output
+    list $status [lsearch -all -inline [split $output \n] {devices:*}] \
+        [lsearch -all -inline [split $output \n] {ring 1: encloses*}]
+} -result {0 {{devices: 400 npn13G2 emitters and 0 MOS gates found by layers, 400 inside a ring}} {{ring 1: encloses 400 devices}}}
+
+test sizes-array-core18-q16-schematic {the 18 x 18 core fails against the 12 x 12 schematic} -body {
+    ring_check [variant array_core18 npn_array {core 18 q1 36}] npn_array \
+        [schematic array_core12 core 12 q1 16]
+} -result {1 {rings: FAIL npn_array vss: the layout holds 400 npn13G2 emitters, schematic npn_array holds 196}}
+
+test sizes-array-core12-q36-schematic {the 12 x 12 core fails against the 18 x 18 schematic} -body {
+    ring_check [variant array_core12 npn_array {core 12 q1 16}] npn_array \
+        [schematic array_core18 core 18 q1 36]
+} -result {1 {rings: FAIL npn_array vss: the layout holds 196 npn13G2 emitters, schematic npn_array holds 400}}
+
 # The hole is the outline of every kit cell plus 0.40 um, so it follows the
 # core size and the ring width adds on every side.
 test sizes-array-outlines {each array ring has the width and core it was built with} -body {
@@ -172,6 +215,16 @@ test sizes-array-outlines {each array ring has the width and core it was built w
               npn_array [schematic array_core8 core 8 q1 4]]
 } -result {{{-4.350 -4.330 51.250 54.550} {-3.750 -3.730 50.650 53.950}} {{-8.750 -8.730 55.650 58.950} {-3.750 -3.730 50.650 53.950}} {{-4.750 -4.730 24.850 26.510} {-3.750 -3.730 23.850 25.510}} {{-4.750 -4.730 65.050 69.170} {-3.750 -3.730 64.050 68.170}}}
 
+test sizes-array-core12-outline {the 12 x 12 ring follows its core} -body {
+    ring_outline [variant array_core12 npn_array {core 12 q1 16}] \
+        npn_array [schematic array_core12 core 12 q1 16]
+} -result {{-4.750 -4.730 91.850 97.610} {-3.750 -3.730 90.850 96.610}}
+
+test sizes-array-core18-outline {the 18 x 18 ring follows its core} -body {
+    ring_outline [variant array_core18 npn_array {core 18 q1 36}] \
+        npn_array [schematic array_core18 core 18 q1 36]
+} -result {{-4.750 -4.730 132.050 140.270} {-3.750 -3.730 131.050 139.270}}
+
 # ---- typed netlists --------------------------------------------------------
 
 test sizes-netlist-counts {typed netlists hold (core + 2)^2 instances and no m=} -body {
@@ -179,12 +232,53 @@ test sizes-netlist-counts {typed netlists hold (core + 2)^2 instances and no m=}
          [netlist_counts [schematic array_core8 core 8 q1 4]]
 } -result {{16 2 2 12 0} {100 4 60 36 0}}
 
+test sizes-netlist-core12 {the typed 12 x 12 netlist holds 196 instances and no m=} -body {
+    netlist_counts [schematic array_core12 core 12 q1 16]
+} -result {196 16 128 52 0}
+
+test sizes-netlist-q16 {the committed q16 netlist is the one typed for core 12 q1 16} -body {
+    set committed [file join $root cells q16 npn_array.spice]
+    list [netlist_counts $committed] \
+        [string equal [read_text $committed] \
+            [read_text [schematic array_core12 core 12 q1 16]]]
+} -result {{196 16 128 52 0} 1}
+
+test sizes-netlist-core18 {the typed 18 x 18 netlist holds 400 instances and no m=} -body {
+    netlist_counts [schematic array_core18 core 18 q1 36]
+} -result {400 36 288 76 0}
+
+test sizes-netlist-q36 {the committed q36 netlist is the one typed for core 18 q1 36} -body {
+    set committed [file join $root cells q36 npn_array.spice]
+    list [netlist_counts $committed] \
+        [string equal [read_text $committed] \
+            [read_text [schematic array_core18 core 18 q1 36]]]
+} -result {{400 36 288 76 0} 1}
+
 # ---- parameters ------------------------------------------------------------
 
 test sizes-params-magic {COBRIL_PARAMS reaches the generator in Magic} -body {
     lassign [magic_run [file join $sizes bad_ring] npn_array {ring 0.595}] status output
     list $status [error_lines $output]
 } -result {1 {{error: npn_array: ring must lie between 0.6 and 5.0 um, got 0.595}}}
+
+# A core of 13 is now in range, so the refusal comes from the map.
+test sizes-params-core13 {Magic refuses a core of 13 with an even Q1 count} -body {
+    lassign [magic_run [file join $sizes bad_core] npn_array {core 13 q1 16}] status output
+    list $status [error_lines $output]
+} -result {1 {{error: npn_array: q1 = 16 cannot be placed in mirrored pairs in a 13 x 13 core}}}
+
+test sizes-params-core19 {Magic refuses a core of 19} -body {
+    lassign [magic_run [file join $sizes bad_core19] npn_array {core 19 q1 37}] status output
+    list $status [error_lines $output]
+} -result {1 {{error: npn_array: core must lie between 2 and 18, got 19}}}
+
+test sizes-params-netlist-core19 {the netlist generator refuses a core of 19} -body {
+    set folder [file join $sizes bad_core19]
+    file mkdir $folder
+    set status [catch {exec $tclsh $typer core 19 q1 37 2>@1} output options]
+    list $status [lindex [dict get $options -errorcode] 0] \
+        [lindex [split $output \n] 0]
+} -result {1 CHILDSTATUS {error: npn_array: core must lie between 2 and 18, got 19}}
 
 test sizes-params-netlist {the netlist generator refuses an unplaceable Q1 count} -body {
     set folder [file join $sizes bad_q1]

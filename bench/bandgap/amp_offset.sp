@@ -12,6 +12,12 @@ Xamp   vdd   0     vref  inn   vref  pg  nb  pb  ncas  pcas  bandgap_amp
 Rload  vref  0     59k
 Cload  vref  0     10p
 
+* The amplifier has a zero-current state of its own, and the bandgap's
+* start-up is not in this bench, so the solution starts from the
+* regulating point of the bandgap at tt and 27 C.
+.nodeset v(pg)=2.38 v(nb)=0.89 v(pb)=2.07 v(ncas)=1.97 v(pcas)=2.20
+.nodeset v(vref)=0.66 v(xamp.tail)=1.86 v(xamp.x1)=2.58
+
 .control
 op
 let offset_mv = (v(vref) - v(inn)) * 1000

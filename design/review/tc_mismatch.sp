@@ -1,5 +1,7 @@
 * tc_mismatch.sp     bandgap core Vref(T) under npn mismatch
 * ---------------------------------------------------------------------------
+* tc_mismatch.tcl sets the HBT library, the seed and the resistors of each
+* run, and types the Q1 and Q2 sections out again for the counts given.
 
 .lib cornerHBT.lib hbt_typ_mismatch
 .option seed=1

@@ -1,0 +1,13 @@
+* ---------------------------------------------------------------------------
+* settled_early.spice     startup stand-in, Vref settled before the ramp ends
+* ---------------------------------------------------------------------------
+
+.include parts.spice
+
+.subckt bandgap vdd vss vref
+Xamp    vdd   vss   pg    nb    pb    ncas  pcas  amp    standin_amp
+Xstart  vdd   vss   q1    core  pg    mode  start standin_start
+Xheld   vdd   vss   pg    nb    pb    ncas  pcas  r23    amp  start  mode  standin_held
+Xcore   core  q1    vss   mode  standin_core
+Vref    vref  vss   pwl(0 0 0.5u 1.2)
+.ends

@@ -41,8 +41,10 @@ datasheets "COBRIL matched primitives" and "COBRIL bandgap reference".
 | cell | contents | configuration |
 |---|---|---|
 | npn_array | 8 x 8 npn13G2 array: Q1 (4 units) and Q2 (32 units) in common centroid inside 28 dummies, in a substrate guard ring | signoff/primitives.toml |
+| npn_array (q16) | the same generator at a 12 x 12 core: Q1 16 units, Q2 128 | signoff/primitives_q16.toml |
+| npn_array (q36) | the same generator at an 18 x 18 core: Q1 36 units, Q2 288, the bandgap's array | signoff/primitives_q36.toml |
 | guard_ring | closed pSD substrate ring tied to vss | signoff/primitives.toml |
-| bandgap | 3.3 V bandgap reference, schematic only: npn_array core, rppd unit chains, amplifier and start-up | signoff/bandgap.toml |
+| bandgap | 3.3 V bandgap reference, schematic only: npn_array (q36) core, rppd unit chains, amplifier and start-up | signoff/bandgap.toml |
 | bandgap_amp | folded-cascode amplifier with PMOS pass device and replica bias, schematic only | signoff/bandgap.toml |
 | bandgap_startup | start-up sensing the Q1 current, schematic only | signoff/bandgap.toml |
 
@@ -53,7 +55,7 @@ datasheets "COBRIL matched primitives" and "COBRIL bandgap reference".
 | cells/ | SPICE schematics, one subcircuit per file |
 | layout/ | Magic Tcl generators, one cell per file, and shared procedures |
 | bench/ | ngspice benches, one folder per configuration |
-| design/ | the bandgap sizing study and the values it writes, review studies |
+| design/ | the bandgap sizing study and the values it writes, review studies, the crossing configuration (run outside CI) |
 | check/ | the library's own layout checks |
 | signoff/ | configurations, copies of the locked specification, open items |
 | tests/ | tcltest suites, test inputs (cases/), planted faults (faults/) |
