@@ -22,16 +22,25 @@ proc spice::setup {} {
     return $spiceinit
 }
 
-# Runs the deck text as name.sp in a fresh folder dir, beside a copy of the
-# kit's .spiceinit, and fails unless every file in files was written.
-proc spice::run {dir name text files} {
+# Puts a copy of the kit's .spiceinit in dir, held to one thread.
+proc spice::install {dir} {
     variable spiceinit
     if {$spiceinit eq ""} {
         error "spice::setup has not been called"
     }
+    set target [file join $dir .spiceinit]
+    file copy -force $spiceinit $target
+    set channel [open $target a]
+    puts $channel "set num_threads=1"
+    close $channel
+}
+
+# Runs the deck text as name.sp in a fresh folder dir, beside a copy of the
+# kit's .spiceinit, and fails unless every file in files was written.
+proc spice::run {dir name text files} {
     file delete -force $dir
     file mkdir $dir
-    file copy $spiceinit [file join $dir .spiceinit]
+    install $dir
     set channel [open [file join $dir $name.sp] w]
     puts -nonewline $channel $text
     close $channel

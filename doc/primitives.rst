@@ -130,7 +130,8 @@ centre in x and y, so Q1, Q2 and the dummies share one centroid.
    DDDDDDDDDDDDDD
 
 The cell measures 96.66 x 105.54 um, 10201 um2. The figures below come
-from ``signoff run signoff/primitives_q16.toml`` (run primitives-q16,
+from ``signoff run signoff/primitives.toml -D size=q16 -D folder=q16``
+(run primitives-q16,
 2026-12-25) on the extracted netlist, each corner at 27 C, and the sigma
 from 40 mismatch samples at tt.
 
@@ -150,7 +151,8 @@ dVBE sigma, 40 samples, tt   0.84                           at most 2.0  mV
 With 10 % saturation-current spread in every unit, Q1 alone gives 0.65 mV
 and Q2 0.23 mV, or 0.69 mV together. The 40-sample sigma lies about two of
 its own sampling errors (0.08 mV) above that, and 300 samples give 0.73 mV
-(``signoff sim signoff/primitives_q16.toml npn --corner tt --samples 300``).
+(``signoff sim signoff/primitives.toml npn -D size=q16 -D folder=q16
+--corner tt --samples 300``).
 The ring check passes with 2320 contacts and all 196 emitters inside the
 ring (``make check-rings``).
 
@@ -199,7 +201,8 @@ places beside its sides. Q1, Q2 and the dummies still share one centroid.
    DDDDDDDDDDDDDDDDDDDD
 
 The cell measures 136.86 x 148.20 um, 20283 um2. The figures below come
-from ``signoff run signoff/primitives_q36.toml`` (run primitives-q36,
+from ``signoff run signoff/primitives.toml -D size=q36 -D folder=q36``
+(run primitives-q36,
 2026-12-25) on the extracted netlist, each corner at 27 C, and the sigma
 from 40 mismatch samples at tt.
 
@@ -219,7 +222,8 @@ dVBE sigma, 40 samples, tt   0.39                           at most 2.0  mV
 With 10 % saturation-current spread in every unit, Q1 alone gives 0.43 mV
 and Q2 0.15 mV, or 0.46 mV together. The 40-sample sigma lies about one of
 its own sampling errors (0.05 mV) below that, and 300 samples give 0.47 mV
-(``signoff sim signoff/primitives_q36.toml npn --corner tt --samples 300``).
+(``signoff sim signoff/primitives.toml npn -D size=q36 -D folder=q36
+--corner tt --samples 300``).
 The ring check passes with 3296 contacts and all 400 emitters inside the
 ring (``make check-rings``).
 
@@ -297,15 +301,11 @@ schematic in LVS, and both give extracted netlists, in
 because mos_pair, cascode_mirror and the standalone guard_ring LVS are still
 open).
 
-The q16 variant has a configuration of its own, signoff/primitives_q16.toml
-(run primitives-q16), which includes the same limits file and signs off
-npn_array alone. It is clean in DRC and LVS and gives its extracted netlist
-(section 1.5). Its rows pair_offset_sigma and mirror_ratio fail as in
-primitives, and pending rows named primitives do not reach a run of another
-configuration file, so they must be listed under primitives-q16 as well. With
-such rows the verdict is SIGNOFF OPEN.
-
-The q36 variant is signed off in the same way by signoff/primitives_q36.toml
-(run primitives-q36), with its own pending rows for pair_offset_sigma and
-mirror_ratio. It is clean in DRC and LVS, meets npn_dvbe and npn_dvbe_sigma
-(section 1.6), and its verdict is SIGNOFF OPEN (2026-12-25).
+The larger sizes are signed off by the same configuration, one size a run,
+with ``-D size=q16 -D folder=q16`` or ``-D size=q36 -D folder=q36``, which
+take npn_array's layout and schematic from the size's own folders and name
+the run primitives-q16 or primitives-q36. CI runs both. Each is clean in
+DRC and LVS, gives its extracted netlist and meets npn_dvbe and
+npn_dvbe_sigma (sections 1.5 and 1.6). Their rows pair_offset_sigma and
+mirror_ratio fail as in the default run, under the same pending rows, so
+their verdict is SIGNOFF OPEN (2026-12-25).

@@ -23,18 +23,6 @@ proc bench {name standin deck figures} {
     return [spice_run $name [file join $folder $name] $text $figures]
 }
 
-# "ok" when value is within tolerance of expected, else both numbers
-proc near {value expected tolerance} {
-    if {abs($value - $expected) <= $tolerance} {
-        return ok
-    }
-    return "$value, expected $expected"
-}
-
-proc near_relative {value expected relative} {
-    return [near $value $expected [expr {abs($expected) * $relative}]]
-}
-
 # count, vmin, vmax and box TC of a curve over the bench grid
 proc grid_tc {curve} {
     set values {}

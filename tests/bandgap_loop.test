@@ -88,13 +88,6 @@ proc kit_header {} {
     return $path
 }
 
-proc near {value expected tolerance} {
-    if {abs($value - $expected) <= $tolerance} {
-        return ok
-    }
-    return "$value, expected $expected"
-}
-
 proc figure {run name} {
     if {![dict exists $run figures $name]} {
         return "no $name: [dict get $run errors]"

@@ -32,18 +32,6 @@ proc startup {name standin {body ""}} {
     return [spice_run $name [file join $folder $name] $text $figures]
 }
 
-# "ok" when value is within tolerance of expected, else both numbers
-proc near {value expected tolerance} {
-    if {abs($value - $expected) <= $tolerance} {
-        return ok
-    }
-    return "$value, expected $expected"
-}
-
-proc near_relative {value expected relative} {
-    return [near $value $expected [expr {abs($expected) * $relative}]]
-}
-
 # deck body with one line replaced, failing when the line is not there
 proc planted {pattern replacement} {
     global deck

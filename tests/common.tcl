@@ -84,6 +84,18 @@ proc read_text {path} {
     return $text
 }
 
+# "ok" when value is within tolerance of expected, else both numbers
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value, expected $expected"
+}
+
+proc near_relative {value expected relative} {
+    return [near $value $expected [expr {abs($expected) * $relative}]]
+}
+
 # a deck's lines after its title line
 proc deck_body {path} {
     return [join [lrange [split [read_text $path] \n] 1 end] \n]

@@ -2,6 +2,8 @@
 # loop.tcl     loop-gain probe at the bandgap pass gate
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] .. .. design spice_lib.tcl]
+
 namespace eval loop {
     variable options [dict create \
         -gate   pg \
@@ -469,20 +471,8 @@ proc loop::deck {netlist header site options} {
 # million lines at some operating points, so those lines are counted and
 # left out of ngspice.log.
 proc loop::run {dir} {
-    global env
-    set env(PDK) ihp-sg13g2
-    if {![info exists env(PDK_ROOT)]} {
-        set env(PDK_ROOT) /opt/pdk
-    }
-    set env(OMP_NUM_THREADS) 1
-    set spiceinit [file join $env(PDK_ROOT) $env(PDK) libs.tech ngspice .spiceinit]
-    if {![file isfile $spiceinit]} {
-        error "no ngspice set-up of the kit at $spiceinit"
-    }
-    file copy -force $spiceinit [file join $dir .spiceinit]
-    set channel [open [file join $dir .spiceinit] a]
-    puts $channel "set num_threads=1"
-    close $channel
+    spice::setup
+    spice::install $dir
     file delete [file join $dir loop.dat]
 
     set log    [file join $dir ngspice.log]

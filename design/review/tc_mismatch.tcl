@@ -107,7 +107,7 @@ proc start_sample {seed r2} {
     set dir [file join $out [format seed_%02d $seed]]
     file delete -force $dir
     file mkdir $dir
-    file copy $spice::spiceinit [file join $dir .spiceinit]
+    spice::install $dir
     set channel [open [file join $dir tc_mismatch.sp] w]
     puts -nonewline $channel [deck_for hbt_typ_mismatch $seed $r2]
     close $channel

@@ -41,8 +41,8 @@ datasheets "COBRIL matched primitives" and "COBRIL bandgap reference".
 | cell | contents | configuration |
 |---|---|---|
 | npn_array | 8 x 8 npn13G2 array: Q1 (4 units) and Q2 (32 units) in common centroid inside 28 dummies, in a substrate guard ring | signoff/primitives.toml |
-| npn_array (q16) | the same generator at a 12 x 12 core: Q1 16 units, Q2 128 | signoff/primitives_q16.toml |
-| npn_array (q36) | the same generator at an 18 x 18 core: Q1 36 units, Q2 288, the bandgap's array | signoff/primitives_q36.toml |
+| npn_array (q16) | the same generator at a 12 x 12 core: Q1 16 units, Q2 128 | signoff/primitives.toml -D size=q16 -D folder=q16 |
+| npn_array (q36) | the same generator at an 18 x 18 core: Q1 36 units, Q2 288, the bandgap's array | signoff/primitives.toml -D size=q36 -D folder=q36 |
 | guard_ring | closed pSD substrate ring tied to vss | signoff/primitives.toml |
 | bandgap | 3.3 V bandgap reference, schematic only: npn_array (q36) core, rppd unit chains, amplifier and start-up | signoff/bandgap.toml |
 | bandgap_amp | folded-cascode amplifier with PMOS pass device and replica bias, schematic only | signoff/bandgap.toml |
