@@ -10,7 +10,7 @@ MAGIC            ?= magic
 MAGICRC          := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 BUILD            := build
-CELLS            := guard_ring npn_array
+CELLS            := guard_ring npn_array rppd_array
 CONFIGS          := $(wildcard signoff/*.toml)
 CONFIGS          := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -29,13 +29,13 @@ VARIANT_GDS      := $(VARIANTS:%=$(BUILD)/gds/%/npn_array.gds)
 
 all: $(GDS) $(VARIANT_GDS) netlists
 
-$(BUILD)/gds/%.gds: layout/%.tcl $(LAYOUT_SOURCES)
+$(BUILD)/gds/%.gds: layout/%.tcl $(LAYOUT_SOURCES) layout/extblock.py
 	@mkdir -p $(BUILD)/magic/$* $(BUILD)/gds
 	cd $(BUILD)/magic/$* && COBRIL_CELL=$* COBRIL_OUT=$(CURDIR)/$(BUILD)/gds \
 	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/run.tcl \
 	    > $(CURDIR)/$(BUILD)/magic/$*.log 2>&1 \
 	    || { grep -A6 '^error' $(CURDIR)/$(BUILD)/magic/$*.log; exit 1; }
-	@test -s $@
+	$(PYTHON_EXE) layout/extblock.py $@
 
 $(BUILD)/gds/%/npn_array.gds: layout/npn_array.tcl $(LAYOUT_SOURCES)
 	@mkdir -p $(BUILD)/magic/$*/npn_array $(BUILD)/gds/$*
@@ -49,11 +49,14 @@ $(BUILD)/gds/%/npn_array.gds: layout/npn_array.tcl $(LAYOUT_SOURCES)
 # ---- netlists --------------------------------------------------------------
 
 .PHONY: netlists $(VARIANTS:%=netlist-%)
-netlists: cells/npn_array.spice $(VARIANTS:%=netlist-%)
+netlists: cells/npn_array.spice cells/rppd_array.spice $(VARIANTS:%=netlist-%)
 	@mkdir -p $(BUILD)
 	$(TCLSH) cells/npn_array.tcl > $(BUILD)/npn_array.spice
 	cmp -s $(BUILD)/npn_array.spice cells/npn_array.spice \
 	    || { echo "cells/npn_array.spice differs from its generator"; exit 1; }
+	$(TCLSH) cells/rppd_array.tcl > $(BUILD)/rppd_array.spice
+	cmp -s $(BUILD)/rppd_array.spice cells/rppd_array.spice \
+	    || { echo "cells/rppd_array.spice differs from its generator"; exit 1; }
 
 $(VARIANTS:%=netlist-%): netlist-%: cells/%/npn_array.spice
 	@mkdir -p $(BUILD)/$*
@@ -79,8 +82,8 @@ sizing-values:
 test: all
 	$(TCLSH) tests/all.tcl
 
-.PHONY: rings-default $(VARIANTS:%=rings-%)
-check-rings: rings-default $(VARIANTS:%=rings-%)
+.PHONY: rings-default rings-rppd $(VARIANTS:%=rings-%) check-centroid
+check-rings: rings-default rings-rppd $(VARIANTS:%=rings-%)
 
 # The standalone ring guards the generator's default inner box.
 rings-default: $(GDS)
@@ -93,6 +96,19 @@ rings-default: $(GDS)
 
 $(VARIANTS:%=rings-%): rings-%: $(BUILD)/gds/%/npn_array.gds
 	$(PYTHON_EXE) check/rings.py $< npn_array vss cells/$*/npn_array.spice
+
+rings-rppd: $(GDS)
+	$(PYTHON_EXE) check/rings.py $(BUILD)/gds/rppd_array.gds rppd_array vss \
+	    cells/rppd_array.spice
+
+# Every array is checked even after a failure, and any failure fails the target.
+check-centroid: $(GDS) $(VARIANT_GDS)
+	@status=0; \
+	for gds in $(BUILD)/gds/npn_array.gds $(VARIANT_GDS); do \
+	    $(PYTHON_EXE) check/centroid.py $$gds npn_array || status=1; \
+	done; \
+	$(PYTHON_EXE) check/centroid.py $(BUILD)/gds/rppd_array.gds rppd_array || status=1; \
+	exit $$status
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -18,6 +18,9 @@ METAL1_MIN = 0.16
 # on every side. The outline is the extent that a ring must enclose.
 NPN_MARGIN = 0.90
 
+# The kit's rppd draws pSD 0.18 um outside its GatPoly, heads included.
+RPPD_MARGIN = 0.18
+
 # ---- layers ----------------------------------------------------------------
 
 DRAWN = {
@@ -28,6 +31,9 @@ DRAWN = {
     "trans":     (26, 0),
     "emwind":    (33, 0),
     "polyres":   (128, 0),
+    "salblock":  (28, 0),
+    "extblock":  (111, 0),
+    "nsd":       (7, 0),
     "nsd_block": (7, 21),
     "metal1":    (8, 0),
     "metal2":    (10, 0),
@@ -63,7 +69,7 @@ STACK = (
     ("ptap",      "cont",    "metal1"),
     ("ntap",      "cont",    "metal1"),
     ("diff",      "cont",    "metal1"),
-    ("gatpoly",   "cont",    "metal1"),
+    ("poly",      "cont",    "metal1"),
     ("metal1",    "via1",    "metal2"),
     ("metal2",    "via2",    "metal3"),
     ("metal3",    "via3",    "metal4"),
@@ -121,6 +127,10 @@ def devices(layout, cell):
 
 Label = collections.namedtuple("Label", "text conductor point")
 
+# Centre, outline and body box in um, heads from the bottom left
+Resistor = collections.namedtuple("Resistor", "centre outline body heads")
+Head = collections.namedtuple("Head", "net point contacted")
+
 
 class Nets:
     """Flat nets of one cell, from diffusion up to TopMetal2.
@@ -142,6 +152,9 @@ class Nets:
         region["ptap"] = (activ & region["psd"]) - region["nwell"]
         region["ntap"] = ((activ & region["nwell"]) - region["psd"]) - region["nsd_block"]
         region["diff"] = (activ - region["ptap"]) - region["ntap"]
+
+        # GatPoly under a resistor marker is a resistor body, no conductor
+        region["poly"] = region["gatpoly"] - region["polyres"] - region["res"]
 
         self.extractor = db.LayoutToNetlist(cell.name, layout.dbu)
         names = sorted({name for layers in STACK for name in layers} | {"nwell"})
@@ -235,6 +248,35 @@ class Nets:
                           db.CplxTrans(self.layout.dbu) * area))
         return found
 
+    def resistors(self):
+        """rppd bodies found by layers, after the body and port derivation
+        of the kit's LVS deck, listed from the bottom left."""
+        region = self.regions
+        to_um = db.CplxTrans(self.layout.dbu)
+        gatpoly = region["gatpoly"].merged()
+        marker = (region["polyres"] & region["extblock"]
+                  - region["activ"] - region["trans"] - region["emwind"])
+        body = (marker & region["psd"] & region["salblock"]
+                - region["nsd_block"] - region["nsd"]).merged()
+        body = body.interacting(gatpoly)
+        outside = gatpoly - body
+        metal_cuts = region["cont"] & region["metal1"]
+        found = []
+        for polygon in body.each():
+            extent = polygon.bbox()
+            heads = []
+            for head in outside.interacting(db.Region(polygon)).each():
+                extent += head.bbox()
+                point = to_um * inner_point(head)
+                contacted = not metal_cuts.interacting(db.Region(head)).is_empty()
+                heads.append(Head(self.net_at("poly", point), point, contacted))
+            heads.sort(key=lambda head: (round(head.point.y, 6), round(head.point.x, 6)))
+            found.append(Resistor(self._centre(polygon),
+                                  (to_um * extent).enlarged(RPPD_MARGIN, RPPD_MARGIN),
+                                  to_um * polygon.bbox(), heads))
+        found.sort(key=lambda unit: (round(unit.centre.y, 6), round(unit.centre.x, 6)))
+        return found
+
     def _centre(self, polygon):
         return (db.CplxTrans(self.layout.dbu) * polygon.bbox()).center()
 
@@ -255,6 +297,14 @@ def under_half(width, dbu):
     comes apart where two parts meet over less than the width, or only at a
     corner."""
     return round(width / dbu) // 2 - 1
+
+
+def inner_point(polygon):
+    """A point inside a polygon, the mean corner of its first trapezoid,
+    which lies inside because a trapezoid is convex."""
+    corners = list(polygon.decompose_trapezoids()[0].each_point())
+    return db.Point(round(sum(point.x for point in corners) / len(corners)),
+                    round(sum(point.y for point in corners) / len(corners)))
 
 
 # ---- formatting ------------------------------------------------------------

@@ -67,6 +67,15 @@ def where(point):
     return f"{um(point.x)} {um(point.y)}"
 
 
+def kinds(npn, mos, rppd, resistive):
+    """Device counts as listed, rppd units named only for a cell that
+    holds them by its layers or its schematic."""
+    parts = [count(npn, "npn13G2 emitter"), count(mos, "MOS gate")]
+    if resistive:
+        parts.append(count(rppd, "rppd unit"))
+    return ", ".join(parts[:-1]) + " and " + parts[-1]
+
+
 # ---- checks ----------------------------------------------------------------
 
 def check(layout, cell, net_name, schematic_path, guarded):
@@ -78,8 +87,8 @@ def check(layout, cell, net_name, schematic_path, guarded):
 
     # the schematic first, so that a garbled one never judges a layout
     top, expected = schematic.census(schematic_path)
-    say(f"schematic: {top} holds {expected['npn']} npn13G2 emitters"
-        f" and {expected['mos']} MOS gates")
+    say(f"schematic: {top} holds"
+        f" {kinds(expected['npn'], expected['mos'], expected['rppd'], expected['rppd'])}")
 
     # tie pieces
     ptap = nets.region("ptap").merged()
@@ -182,8 +191,10 @@ def check(layout, cell, net_name, schematic_path, guarded):
     # device census by layers
     found = [("npn13G2", centre, outline) for centre, outline in nets.emitters()]
     found += [("MOS gate", centre, outline) for centre, outline in nets.gates()]
+    found += [("rppd", unit.centre, unit.outline) for unit in nets.resistors()]
     npn = sum(1 for kind, _, _ in found if kind == "npn13G2")
-    mos = len(found) - npn
+    mos = sum(1 for kind, _, _ in found if kind == "MOS gate")
+    rppd = len(found) - npn - mos
     inside = {number: 0 for number in range(1, len(loops) + 1)}
     outside = []
     for kind, centre, outline in found:
@@ -193,7 +204,8 @@ def check(layout, cell, net_name, schematic_path, guarded):
             inside[number] += 1
         if not rings:
             outside.append(f"{kind} at {where(centre)}")
-    say(f"devices: {npn} npn13G2 emitters and {mos} MOS gates found by layers,"
+    resistive = rppd or expected["rppd"]
+    say(f"devices: {kinds(npn, mos, rppd, resistive)} found by layers,"
         f" {len(found) - len(outside)} inside a ring")
     if npn != expected["npn"]:
         failures.append(f"the layout holds {count(npn, 'npn13G2 emitter')},"
@@ -201,6 +213,9 @@ def check(layout, cell, net_name, schematic_path, guarded):
     if mos != expected["mos"]:
         failures.append(f"the layout holds {count(mos, 'MOS gate')},"
                         f" schematic {top} holds {expected['mos']}")
+    if rppd != expected["rppd"]:
+        failures.append(f"the layout holds {count(rppd, 'rppd unit')},"
+                        f" schematic {top} holds {expected['rppd']}")
     for text in outside:
         say(f"{text} lies outside every ring")
     if outside:

@@ -8,6 +8,7 @@ import sys
 
 NPN = "npn13G2"
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+RPPD = "rppd"
 
 
 class SchematicError(Exception):
@@ -86,8 +87,9 @@ def whole(where, words, name, default):
 
 
 def census(path):
-    """Emitters of npn13G2 and gates of the kit MOS devices that the
-    subcircuit named after the file holds, its own subcircuits expanded.
+    """Emitters of npn13G2, gates of the kit MOS devices and rppd units
+    that the subcircuit named after the file holds, its own subcircuits
+    expanded.
     A subcircuit not in the file is read from NAME.spice beside it."""
     folder = os.path.dirname(path)
     top = os.path.splitext(os.path.basename(path))[0]
@@ -105,7 +107,7 @@ def census(path):
     def count(name, path_taken):
         if name in path_taken:
             raise SchematicError(f"subcircuit {name} instantiates itself")
-        totals = {"npn": 0, "mos": 0}
+        totals = {"npn": 0, "mos": 0, "rppd": 0}
         for where, words in known[name]:
             model = [word for word in words[1:] if "=" not in word][-1:]
             if not model:
@@ -115,6 +117,8 @@ def census(path):
                 totals["npn"] += whole(where, words, "Nx", 1)
             elif model in MOS:
                 totals["mos"] += whole(where, words, "ng", 1) * whole(where, words, "m", 1)
+            elif model == RPPD:
+                totals["rppd"] += whole(where, words, "m", 1)
             elif lookup(model) is not None:
                 if whole(where, words, "m", None) is not None:
                     raise SchematicError(f"{where}: m= on subcircuit {model},"
@@ -141,7 +145,8 @@ def main(argv):
     except (SchematicError, OSError) as error:
         print(f"schematic: cannot count, {error}")
         return 2
-    print(f"{top}: {totals['npn']} npn13G2 emitters, {totals['mos']} MOS gates")
+    print(f"{top}: {totals['npn']} npn13G2 emitters, {totals['mos']} MOS gates,"
+          f" {totals['rppd']} rppd units")
     return 0
 
 

@@ -115,8 +115,12 @@ built yet says so, and that part stays on the open list (signoff/pending).
        unit touches a different pair of nets.
      - medium
      - Merge series units into chains through inner nets before grouping.
-     - centroid-check tests with a series chain and a permuted chain.
-     - not built yet (centroid check)
+     - tests/centroid.test: the two series chains of rppd_array of eight
+       units each, a label on a_4 that splits chain a into two chains of
+       four, chains moved by 5 and 10 nm. The fault rppd_permuted fails
+       ``make check-centroid`` with 0.590 um between the chains
+       (``signoff run signoff/primitives.toml``, 2026-12-26).
+     - met
    * - 10
      - A series output filter against the 1 MOhm load moves the pin by far
        more than the window allows (1.127 V with 100 kOhm).

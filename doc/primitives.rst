@@ -232,7 +232,97 @@ about 0.54 V and each Q1 unit near 83 nA with VBE about 0.60 V at 27 C
 (v(q2) and v(q1) of the npn bench at tt), so both groups lie below the
 model's stated range.
 
-2 guard_ring
+2 rppd_array
+============
+
+rppd_array is an array of identical rppd units (unsalicided p+ poly, 1 x
+8 um each, about 2.1 kOhm) drawn by the PDK's own Magic generator with
+``bar 0``, inside a closed substrate guard ring. The default cell holds two
+groups of eight units, a and b, each joined in series, in two rows of ten.
+Every row ends in a dummy at each side with both heads and the body on vss.
+The groups are point-symmetric about the centre of the array, so a, b and
+the dummies share one centroid and any linear gradient of sheet resistance
+cancels in the ratio of a to b.
+
+2.1 Ports
+---------
+
+The ports are listed in schematic order. For a group list other than the
+default, each group adds its own pair NAME_p and NAME_n in the order given.
+
+======  ========  ========================================================
+port    layer     function
+======  ========  ========================================================
+a_p     Metal3    first end of the series chain of group a
+a_n     Metal3    last end of the series chain of group a
+b_p     Metal3    first end of the series chain of group b
+b_n     Metal3    last end of the series chain of group b
+vss     Metal1    unit bodies, dummies and the substrate guard ring
+======  ========  ========================================================
+
+2.2 Array map
+-------------
+
+The map below is drawn from the top row down (D is a dummy). Places are
+taken in pairs mirrored through the centre of the array, and along the
+first half of the array the pairs are dealt to the groups in proportion to
+their counts, so that the groups interleave.
+
+.. code-block:: text
+
+   D b a b a b a b a D
+   D a b a b a b a b D
+
+The generator takes a list of groups, each a name, a unit count and a join
+(series or parallel), the number of rows, the unit width and length and the
+ring width. It refuses a group list without a common centroid (more than
+one group of odd count, or units that do not fill the rows evenly), a unit
+under the PDK's least rppd width or length (0.50 um each, read from the
+PDK's Magic resistor generator), fewer than two groups and any kit other
+than ihp-sg13g2. Each series chain runs along the rows in turns, entering
+each unit on the head where the last one left, so that every join between
+two units of one row lies in one channel. A chain that goes on in the next
+row, and every port, is taken on Metal2 to its own Metal3 column right of
+the ring. Groups a and b of the default cell are point images of each other,
+so their wiring is alike, apart from the order of the Metal3 columns.
+
+Units are placed at a pitch of 2.36 um, the unit width, twice the 0.18 um
+pSD enclosure and a gap of 1.0 um. Magic writes the rppd without EXTBlock
+(111/0), so the build adds it around each unit's poly with the 0.18 um
+enclosure of rule Rppd.d, which Magic also needs to read the unit back as a
+resistor. The schematic cells/rppd_array.spice is written by
+``tclsh cells/rppd_array.tcl`` from the same map and units, and
+``make netlists`` fails when the committed copy differs.
+
+2.3 Size and sign-off
+---------------------
+
+The figures below come from ``signoff run signoff/primitives.toml``
+(run primitives-q4, 2026-12-26) on the extracted netlist, and the sigma from
+40 mismatch samples at tt. LVS compares the merged series chains of eight
+units each.
+
+===============================  ============================  ========  ====
+figure                           result                        limit     unit
+===============================  ============================  ========  ====
+size                             32.03 x 30.74, 984.6                    um2
+DRC                              no violation                  none
+LVS                              20 devices and 5 ports match  match
+wiring capacitance               66.7                                    fF
+ratio error sigma, 40 samples    0.235                         stretch   %
+===============================  ============================  ========  ====
+
+The bench bench/primitives/rppd.sp drives 10 uA into a_p and into b_p, with
+a_n and b_n on vss, and prints the ratio of the two voltages minus one, in
+percent (``ratio_err_pct``). With the PDK's mismatch of 1.5 % of sheet
+resistance in 1 um2 and 0.01 um of width and length, one unit spreads by
+0.63 %, so a chain of eight spreads by 0.22 % and the ratio of two chains
+by 0.31 %. 300 samples give 0.288 % (``signoff sim
+signoff/primitives.toml rppd --corner tt --samples 300``, 2026-12-26),
+within 8 % of that estimate. The 40-sample figure lies two of its own
+sampling errors (0.03 %) below it.
+
+3 guard_ring
 ============
 
 guard_ring is a closed ring of p+ substrate tie (Activ and pSD, contacted
@@ -256,8 +346,8 @@ signoff cannot compare a cell with no device in LVS, so the LVS item of the
 standalone guard_ring stays open with a reason that starts with 'tool:'.
 The library's ring check (``check/rings.py GDS CELL NET SCHEMATIC [X1 Y1
 X2 Y2]``) stands in for it. It reads the cell's schematic first, counts its
-npn13G2 emitters (Nx) and kit MOS gates (ng times m), and refuses a
-schematic it cannot read. A ring passes only if it meets every rule in the
+npn13G2 emitters (Nx), kit MOS gates (ng times m) and rppd units (m), and
+refuses a schematic it cannot read. A ring passes only if it meets every rule in the
 table below.
 
 ==========  ===============================================================
@@ -273,17 +363,21 @@ contacts    Every part of the tie lies within 1.0 um of a contact that joins
             nothing.
 label       Every label of the port lies on a ring's net, and every ring
             reaches one. A ring net that carries a second name fails.
-census      The npn13G2 emitters (EmWind over TRANS) and MOS gates (GatPoly
-            over Activ) found by layers match the schematic's counts.
+census      The npn13G2 emitters (EmWind over TRANS), MOS gates (GatPoly
+            over Activ) and rppd bodies (PolyRes over EXTBlock, pSD and
+            SalBlock) found by layers match the schematic's counts.
 enclosure   Every device lies inside a ring's hole, with the kit's pSD
-            outline (0.90 um beyond TRANS) for an npn13G2. The standalone
-            ring encloses the box given to the check, and every ring
-            encloses a device or that box.
+            outline (0.90 um beyond TRANS) for an npn13G2 and the poly
+            grown by 0.18 um for an rppd. The standalone ring encloses the
+            box given to the check, and every ring encloses a device or
+            that box.
 ==========  ===============================================================
 
 The built cells pass. guard_ring around its 10 x 10 um box is joined by 264
 contacts and npn_array by 1344, with all 64 emitters inside its ring
-(``make check-rings``, 2026-12-25). The tests plant faults into copies of
+(``make check-rings``, 2026-12-25). rppd_array is joined by 656 contacts,
+with all 20 rppd units found by layers, as many as its schematic holds,
+inside its ring (``make check-rings``, 2026-12-26). The tests plant faults into copies of
 both GDS files: open rings closed by a GatPoly square or a small ring,
 necks of 0.145 and 0.155 um against 0.15 and 0.16 um, Metal1 moved off the
 cuts, a contact gap of 1.005 um against 0.995 um, devices moved out, flattened,
@@ -292,14 +386,85 @@ or empty, and a run on the ring subcell alone. They also build and check
 rings of 0.6 and 5.0 um and cores of 2, 5, 8, 12 and 18. The ring_opened
 fault entry leaves one side of every ring out, which LVS still matches.
 
-3 Sign-off
+4 Centroid check
+================
+
+LVS counts devices and compares their sizes, so an array with two units of
+different groups traded in place still matches. The centroid check
+``check/centroid.py GDS CELL`` reads the drawn layout and proves that the
+groups of every matched set share one centroid. It forms the groups from
+the layout's own connectivity and device positions, never from a
+generator's map:
+
+* npn13G2 units are found by their emitter windows, rppd units by their
+  bodies as the PDK's LVS derives them, and each unit's terminals are
+  probed on the flat nets of the cell.
+* A unit with every terminal on one net is a dummy and is dropped.
+* Parallel units form a group by the net of their collector and base
+  (npn13G2) or their pair of head nets (rppd).
+* Series rppd units are first merged into chains through every net that
+  touches exactly two units and carries no label. Each chain is then
+  grouped by its two end nets, so a label in the middle of a chain splits
+  it.
+* Every group of one device model in the cell belongs to one matched set.
+
+For each group the check prints its name (the labels of its nets), its
+unit count and its centroid, the mean of the unit centres. A linear
+gradient of 0.001 per um is then planted on every unit, in x and in y in
+turn. A group's value is the sum of its unit values (emitter area, or the
+resistance of each chain, chains in parallel), and the check prints the
+relative error of the ratio of every pair of groups against their unit
+count ratio. With a linear gradient that error is
+(1 + g cA) / (1 + g cB) - 1, where cA and cB are the two centroids. The
+check fails when two groups of one set differ in centroid by more than one
+5 nm grid step in x or in y. It exits with 0 on ``centroid: PASS CELL``, 1
+on ``centroid: FAIL CELL: ...`` and 2 when it cannot decide (a missing or
+unreadable GDS, an unknown cell, no device, one group only, two groups of
+one name, units of different sizes, an uncontacted head).
+
+``make check-centroid`` runs it on the four built arrays. The results
+below come from that run (2026-12-26) and from the faults check of
+``signoff run signoff/primitives.toml`` (run primitives-q4, 2026-12-26),
+which applies each fault patch to a copy of the project, builds it and runs
+``make check-centroid``.
+
+===============  ==============  =============  ============  ======
+array            groups (units)  centroid       offset x, y   result
+===============  ==============  =============  ============  ======
+npn_array        q1 4, q2 32     23.450 24.885  0.000, 0.000  PASS
+npn_array (q16)  q1 16, q2 128   43.550 46.215  0.000, 0.000  PASS
+npn_array (q36)  q1 36, q2 288   63.650 67.545  0.000, 0.000  PASS
+rppd_array       a 8, b 8        10.620 13.940  0.000, 0.000  PASS
+array_permuted   q1 4, q2 32     differ         5.653, 0.000  FAIL
+rppd_permuted    a 8, b 8        differ         0.590, 0.000  FAIL
+===============  ==============  =============  ============  ======
+
+The fault array_permuted draws the first Q1 unit of the lowest row that
+holds Q1 in the place of the last Q2 unit of that row, and rppd_permuted
+trades the places of the first units of groups a and b in the lowest row,
+each with its wiring. The map and the schematic are unchanged, and both
+copies are clean in DRC and LVS. In the tests, a Q1 unit traded with the
+Q2 unit below it moves the Q1 centroid down by a quarter of the 7.11 um
+row pitch and the Q2 centroid up by a 32nd, 2.000 um apart, and the
+printed y ratio error matches the formula above to 2e-6 %. Groups moved
+by one 5 nm step pass and by 10 nm fail, in x and in y.
+
+Note that the check judges the geometry of the groups it finds. A unit
+moved off the Metal1 stub of its port leaves its chain ending on a net that
+joins nothing, and the check still passes. LVS fails on that open, and the
+case is kept in the tests as a listed miss (centroid-miss-port-cut, under
+the knownBug constraint).
+
+5 Sign-off
 ==========
 
-Both cells are clean in the PDK's KLayout DRC deck, npn_array matches its
-schematic in LVS, and both give extracted netlists, in
-``signoff run signoff/primitives.toml`` (2026-12-25, verdict SIGNOFF OPEN,
-because mos_pair, cascode_mirror and the standalone guard_ring LVS are still
-open).
+The three cells are clean in the PDK's KLayout DRC deck, npn_array and
+rppd_array match their schematics in LVS, and all give extracted netlists,
+in ``signoff run signoff/primitives.toml`` (run primitives-q4, 2026-12-26,
+verdict SIGNOFF OPEN, because mos_pair, cascode_mirror and the standalone
+guard_ring LVS are still open). Its faults check passes ring_opened,
+array_permuted and rppd_permuted, and it prints the stretch row
+rppd_ratio_sigma (section 2.3).
 
 The larger sizes are signed off by the same configuration, one size a run,
 with ``-D size=q16 -D folder=q16`` or ``-D size=q36 -D folder=q36``, which

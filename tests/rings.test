@@ -290,6 +290,58 @@ test rings-subcell {the ring subcell alone holds none of the array's devices} -b
     }]
 } -result {1 {the layout holds 0 npn13G2 emitters, schematic npn_array holds 64} {ring 1: guards nothing, it encloses no device}}
 
+# ---- rppd units ------------------------------------------------------------
+
+set resistors [file join $build gds rppd_array.gds]
+source [file join $root layout rppd_array.tcl]
+
+# a copy with every rppd unit on a labelled net moved
+proc plant_units {source name net dx dy} {
+    global root cases
+    set target [file join $cases $name.gds]
+    file delete $target
+    lassign [run_python [file join $root tests cases centroid plant_centroid.py] \
+        $source $target shift_net $net $dx $dy] status output
+    if {$status != 0} {
+        error "planting $name failed: $output"
+    }
+    return $target
+}
+
+test rings-rppd-array {the resistor array passes, its rppd units counted by layers} -body {
+    lassign [rings_run $resistors rppd_array vss] status output
+    list $status [regexp -line -inline {^schematic: .*$} $output] \
+         [regexp -line -inline {^devices: .*$} $output] \
+         [lindex [split $output \n] end]
+} -result {0 {{schematic: rppd_array holds 0 npn13G2 emitters, 0 MOS gates and 20 rppd units}} {{devices: 0 npn13G2 emitters, 0 MOS gates and 20 rppd units found by layers, 20 inside a ring}} {rings: PASS rppd_array vss}}
+
+# The generator leaves ring_gap between the pSD of the outer units and the
+# ring, so the dummies of the left column moved by it touch the hole edge.
+test rings-rppd-touching {rppd outlines on the inner ring edge pass} -body {
+    rings [plant_units $resistors rppd_edge vss -$rppd_array::ring_gap 0] rppd_array vss
+} -result {0 {rings: PASS rppd_array vss}}
+
+test rings-rppd-over-edge {rppd outlines 5 nm over the inner ring edge fail} -body {
+    set dx [expr {-$rppd_array::ring_gap - 0.005}]
+    rings [plant_units $resistors rppd_over vss $dx 0] rppd_array vss
+} -match glob -result {1 {rings: FAIL rppd_array vss: 2 devices outside every ring, first the rppd at *}}
+
+test rings-rppd-outside {an rppd unit moved out of the ring fails} -body {
+    set gds [plant_units $resistors rppd_out a_p -30 0]
+    lassign [rings_run $gds rppd_array vss] status output
+    list $status [regexp -line -inline {^devices: .*$} $output] \
+         [regexp -line {^fail: 1 device outside every ring, first the rppd at } $output]
+} -result {1 {{devices: 0 npn13G2 emitters, 0 MOS gates and 20 rppd units found by layers, 19 inside a ring}} 1}
+
+test rings-rppd-census {an array with one rppd unit more than its schematic fails} -body {
+    set deck [file join $cases rppd_census rppd_array.spice]
+    set lines [split [read_text [file join $root cells rppd_array.spice]] \n]
+    write_text $deck [join [lsearch -all -inline -not $lines {XD0_0 *}] \n]
+    lassign [run_python [file join $root check rings.py] $resistors rppd_array vss $deck] \
+        status output
+    list $status [lindex [split $output \n] end]
+} -result {1 {rings: FAIL rppd_array vss: the layout holds 20 rppd units, schematic rppd_array holds 19}}
+
 # ---- two rings -------------------------------------------------------------
 
 # A copy of the array's ring, its cuts and Metal1 is placed 60 um to the

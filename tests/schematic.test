@@ -17,19 +17,49 @@ proc census {path} {
 
 test census-npn-array {the array schematic holds 64 emitters and no gate} -body {
     census [file join $root cells npn_array.spice]
-} -result {0 {npn_array: 64 npn13G2 emitters, 0 MOS gates}}
+} -result {0 {npn_array: 64 npn13G2 emitters, 0 MOS gates, 0 rppd units}}
 
 test census-guard-ring {the guard ring schematic holds no device} -body {
     census [file join $root cells guard_ring.spice]
-} -result {0 {guard_ring: 0 npn13G2 emitters, 0 MOS gates}}
+} -result {0 {guard_ring: 0 npn13G2 emitters, 0 MOS gates, 0 rppd units}}
+
+test census-rppd-array {the resistor array schematic holds 16 units and 4 dummies} -body {
+    census [file join $root cells rppd_array.spice]
+} -result {0 {rppd_array: 0 npn13G2 emitters, 0 MOS gates, 20 rppd units}}
 
 test census-hand {Nx, ng and m at two levels against the count in the file} -body {
     census [file join $folder mixed cnt_mixed.spice]
-} -result {0 {cnt_mixed: 4 npn13G2 emitters, 15 MOS gates}}
+} -result {0 {cnt_mixed: 4 npn13G2 emitters, 15 MOS gates, 0 rppd units}}
 
 test census-leaf {a continuation line carries the finger count} -body {
     census [file join $folder mixed cnt_leaf.spice]
-} -result {0 {cnt_leaf: 1 npn13G2 emitters, 4 MOS gates}}
+} -result {0 {cnt_leaf: 1 npn13G2 emitters, 4 MOS gates, 0 rppd units}}
+
+# written here, 1 + 3 + 2 x 2 = 8 rppd units
+test census-rppd-hand {rppd units with m at two levels against a hand count} -body {
+    set deck [file join $cases schematic cnt_rppd.spice]
+    write_text $deck [join {
+        {.subckt cnt_rppd a b vss}
+        {X1    a b vss rppd w=1u l=8u b=0}
+        {X2    a b vss rppd w=1u l=8u b=0 m=3}
+        {X3    a b vss cnt_rppd_pair}
+        {X4    a b vss cnt_rppd_pair}
+        {.ends cnt_rppd}
+        {.subckt cnt_rppd_pair a b vss}
+        {X1    a c vss rppd w=1u l=8u b=0}
+        {X2    c b vss rppd w=1u l=8u b=0}
+        {.ends cnt_rppd_pair}
+    } \n]\n
+    lassign [run_python [file join $root check schematic.py] $deck] status output
+    list $status $output
+} -result {0 {cnt_rppd: 0 npn13G2 emitters, 0 MOS gates, 8 rppd units}}
+
+test census-rppd-multiplier {an rppd multiplier that is no whole number cannot be counted} -body {
+    set deck [file join $cases schematic cnt_rppd_m.spice]
+    write_text $deck ".subckt cnt_rppd_m a b vss\nX1    a b vss rppd w=1u l=8u m=2.5\n.ends cnt_rppd_m\n"
+    lassign [run_python [file join $root check schematic.py] $deck] status output
+    list $status $output
+} -result {2 {schematic: cannot count, cnt_rppd_m.spice:2: m must be a whole number, got 2.5}}
 
 # ---- refused schematics ----------------------------------------------------
 

@@ -3,8 +3,9 @@
 COBRIL (Centroid-Oriented Bandgap Reference and Integrated Layout library) is
 a library of matched analog layout primitives for the IHP SG13G2 PDK, and of
 the blocks built from them: a 3.3 V bandgap reference and a 1 uA bias
-distribution. Every cell is drawn by a Magic Tcl generator, has a
-hand-written SPICE schematic, and is signed off on its extracted netlist.
+distribution. Every cell is drawn by a Magic Tcl generator, has a SPICE
+schematic (hand-written, or for the arrays typed out by a short script from
+the generator's own map), and is signed off on its extracted netlist.
 
 ## 1 Set-up
 
@@ -17,6 +18,10 @@ Two commands build and test the library from a clean checkout.
 in design/bandgap_values.tcl are the ones it writes. Its figures are given in
 the datasheet "COBRIL bandgap sizing".
 
+`make check-rings` and `make check-centroid` run the library's own layout
+checks on the built cells: every guard ring closed, tied and around every
+device, and every matched group of an array on one common centroid.
+
 `make signoff` runs `signoff run` on each configuration in signoff/. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is on the open list in signoff/pending, which
@@ -28,7 +33,7 @@ The tools below must be on the PATH. The PDK is read from `$PDK_ROOT`
 | tool | used for |
 |---|---|
 | Magic 8.3 | layout generators, extraction inside signoff |
-| KLayout 0.30 with its Python module (`$PYTHON_EXE`) | ring check and layout tests |
+| KLayout 0.30 with its Python module (`$PYTHON_EXE`) | ring and centroid checks, the EXTBlock step of the build, layout tests |
 | ngspice 45 | benches |
 | tclsh 8.6 with tcltest | tests and netlist generators |
 | signoff | DRC, LVS, extraction and the specification over corners and mismatch |
@@ -43,6 +48,7 @@ datasheets "COBRIL matched primitives" and "COBRIL bandgap reference".
 | npn_array | 8 x 8 npn13G2 array: Q1 (4 units) and Q2 (32 units) in common centroid inside 28 dummies, in a substrate guard ring | signoff/primitives.toml |
 | npn_array (q16) | the same generator at a 12 x 12 core: Q1 16 units, Q2 128 | signoff/primitives.toml -D size=q16 -D folder=q16 |
 | npn_array (q36) | the same generator at an 18 x 18 core: Q1 36 units, Q2 288, the bandgap's array | signoff/primitives.toml -D size=q36 -D folder=q36 |
+| rppd_array | two series chains of eight rppd units (1 x 8 um) interleaved in common centroid between dummies, in a substrate guard ring | signoff/primitives.toml |
 | guard_ring | closed pSD substrate ring tied to vss | signoff/primitives.toml |
 | bandgap | 3.3 V bandgap reference, schematic only: npn_array (q36) core, rppd unit chains, amplifier and start-up | signoff/bandgap.toml |
 | bandgap_amp | folded-cascode amplifier with PMOS pass device and replica bias, schematic only | signoff/bandgap.toml |
