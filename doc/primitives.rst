@@ -236,7 +236,7 @@ model's stated range.
 ============
 
 rppd_array is an array of identical rppd units (unsalicided p+ poly, 1 x
-8 um each, about 2.1 kOhm) drawn by the PDK's own Magic generator with
+8 um each, about 2.15 kOhm) drawn by the PDK's own Magic generator with
 ``bar 0``, inside a closed substrate guard ring. The default cell holds two
 groups of eight units, a and b, each joined in series, in two rows of ten.
 Every row ends in a dummy at each side with both heads and the body on vss.
@@ -283,8 +283,12 @@ than ihp-sg13g2. Each series chain runs along the rows in turns, entering
 each unit on the head where the last one left, so that every join between
 two units of one row lies in one channel. A chain that goes on in the next
 row, and every port, is taken on Metal2 to its own Metal3 column right of
-the ring. Groups a and b of the default cell are point images of each other,
-so their wiring is alike, apart from the order of the Metal3 columns.
+the ring. Every join within a row spans two unit pitches, so the chains of
+the default cell differ only in their Metal2 and Metal3 runs to the
+columns. On the extracted netlist at tt without mismatch, a and b measure
+17.231 and 17.232 kOhm at 10 uA, a ratio error of -0.004 % (ngspice 45 on
+the deck of the rppd bench that signoff wrote, with the typical model
+sections in place of the mismatch ones, 2026-12-26).
 
 Units are placed at a pitch of 2.36 um, the unit width, twice the 0.18 um
 pSD enclosure and a gap of 1.0 um. Magic writes the rppd without EXTBlock
@@ -319,8 +323,8 @@ resistance in 1 um2 and 0.01 um of width and length, one unit spreads by
 0.63 %, so a chain of eight spreads by 0.22 % and the ratio of two chains
 by 0.31 %. 300 samples give 0.288 % (``signoff sim
 signoff/primitives.toml rppd --corner tt --samples 300``, 2026-12-26),
-within 8 % of that estimate. The 40-sample figure lies two of its own
-sampling errors (0.03 %) below it.
+within 8 % of that estimate. The 40-sample figure lies 1.6 of its own
+sampling errors (0.033 %) below the 300-sample one.
 
 3 guard_ring
 ============
