@@ -82,8 +82,8 @@ sizing-values:
 test: all
 	$(TCLSH) tests/all.tcl
 
-.PHONY: rings-default rings-rppd $(VARIANTS:%=rings-%) check-centroid
-check-rings: rings-default rings-rppd $(VARIANTS:%=rings-%)
+.PHONY: rings-default $(VARIANTS:%=rings-%) check-centroid
+check-rings: rings-default $(VARIANTS:%=rings-%)
 
 # The standalone ring guards the generator's default inner box.
 rings-default: $(GDS)
@@ -93,13 +93,11 @@ rings-default: $(GDS)
 	    cells/guard_ring.spice $$box
 	$(PYTHON_EXE) check/rings.py $(BUILD)/gds/npn_array.gds npn_array vss \
 	    cells/npn_array.spice
+	$(PYTHON_EXE) check/rings.py $(BUILD)/gds/rppd_array.gds rppd_array vss \
+	    cells/rppd_array.spice
 
 $(VARIANTS:%=rings-%): rings-%: $(BUILD)/gds/%/npn_array.gds
 	$(PYTHON_EXE) check/rings.py $< npn_array vss cells/$*/npn_array.spice
-
-rings-rppd: $(GDS)
-	$(PYTHON_EXE) check/rings.py $(BUILD)/gds/rppd_array.gds rppd_array vss \
-	    cells/rppd_array.spice
 
 # Every array is checked even after a failure, and any failure fails the target.
 check-centroid: $(GDS) $(VARIANT_GDS)

@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 try:
     import klayout.db as db
     import layout_nets
-    from layout_nets import um
+    from layout_nets import count, um, where
     from npn_roles import TERMINALS
     missing = None
 except ImportError as error:
@@ -40,18 +40,6 @@ class Undecided(Exception):
 
 def say(line):
     print(line, flush=True)
-
-
-def where(point):
-    return f"{um(point.x)} {um(point.y)}"
-
-
-def count(number, noun):
-    if number == 1:
-        return f"{number} {noun}"
-    if noun.endswith("y"):
-        return f"{number} {noun[:-1]}ies"
-    return f"{number} {noun}s"
 
 
 def percent(value):

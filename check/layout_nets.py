@@ -314,5 +314,17 @@ def um(value):
     return f"{round(value, 6) + 0.0:.3f}"
 
 
+def where(point):
+    return f"{um(point.x)} {um(point.y)}"
+
+
+def count(number, noun):
+    if number == 1:
+        return f"{number} {noun}"
+    if noun.endswith("y"):
+        return f"{number} {noun[:-1]}ies"
+    return f"{number} {noun}s"
+
+
 def box_text(box):
     return f"{um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)}"

@@ -11,7 +11,7 @@ try:
     import klayout.db as db
     import layout_nets
     import schematic
-    from layout_nets import box_text, um
+    from layout_nets import box_text, count, um, where
     missing = None
 except ImportError as error:
     missing = f"cannot import {error.name or error}"
@@ -52,19 +52,11 @@ def inner_point(polygon):
     return min(polygon.each_point_hull(), key=lambda point: (point.x, point.y))
 
 
-def count(number, noun):
-    return f"{number} {noun}{'' if number == 1 else 's'}"
-
-
 def surrounds(polygon, inner):
     """Whether a polygon goes all the way round a region, either as a loop
     or by covering it."""
     hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
     return inner.inside(hull).count() == inner.count()
-
-
-def where(point):
-    return f"{um(point.x)} {um(point.y)}"
 
 
 def kinds(npn, mos, rppd, resistive):

@@ -62,6 +62,30 @@ proc cobril::require_length {name value low high} {
     return $value
 }
 
+# ---- maps ------------------------------------------------------------------
+
+# Count and centroid of one token in a map of rows (lists of tokens, the
+# bottom row first), in pitches from the lower left place.
+proc cobril::map_centroid {rows token what} {
+    set count 0
+    set sx 0.0
+    set sy 0.0
+    for {set row 0} {$row < [llength $rows]} {incr row} {
+        set line [lindex $rows $row]
+        for {set col 0} {$col < [llength $line]} {incr col} {
+            if {[lindex $line $col] eq $token} {
+                incr count
+                set sx [expr {$sx + $col}]
+                set sy [expr {$sy + $row}]
+            }
+        }
+    }
+    if {$count == 0} {
+        error "the map holds no $what"
+    }
+    return [list $count [expr {$sx / $count}] [expr {$sy / $count}]]
+}
+
 # ---- drawing (Magic only) --------------------------------------------------
 
 proc cobril::um {value} {

@@ -106,23 +106,8 @@ proc npn_array::map {core q1} {
 
 # Centroid of one group of the map, in pitch units.
 proc npn_array::centroid {rows kind} {
-    set count 0
-    set sx 0.0
-    set sy 0.0
-    for {set row 0} {$row < [llength $rows]} {incr row} {
-        set line [lindex $rows $row]
-        for {set col 0} {$col < [string length $line]} {incr col} {
-            if {[string index $line $col] eq $kind} {
-                incr count
-                set sx [expr {$sx + $col}]
-                set sy [expr {$sy + $row}]
-            }
-        }
-    }
-    if {$count == 0} {
-        error "the map holds no device of kind $kind"
-    }
-    return [list $count [expr {$sx / $count}] [expr {$sy / $count}]]
+    return [cobril::map_centroid [lmap line $rows {split $line ""}] $kind \
+        "device of kind $kind"]
 }
 
 # ---- drawing ---------------------------------------------------------------

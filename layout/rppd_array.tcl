@@ -168,23 +168,7 @@ proc rppd_array::map {groups rows} {
 
 # Centroid of one group of the map, in unit pitches.
 proc rppd_array::centroid {map name} {
-    set count 0
-    set sx 0.0
-    set sy 0.0
-    for {set row 0} {$row < [llength $map]} {incr row} {
-        set line [lindex $map $row]
-        for {set col 0} {$col < [llength $line]} {incr col} {
-            if {[lindex $line $col] eq $name} {
-                incr count
-                set sx [expr {$sx + $col}]
-                set sy [expr {$sy + $row}]
-            }
-        }
-    }
-    if {$count == 0} {
-        error "the map holds no unit of group $name"
-    }
-    return [list $count [expr {$sx / $count}] [expr {$sy / $count}]]
+    return [cobril::map_centroid $map $name "unit of group $name"]
 }
 
 # ---- nets ------------------------------------------------------------------
@@ -205,7 +189,7 @@ proc rppd_array::units {groups map} {
     }
     for {set row 0} {$row < [llength $map]} {incr row} {
         set line [lindex $map $row]
-        set columns [lsearch -all [lrange $line 0 end] *]
+        set columns [lsearch -all $line *]
         if {$row % 2 == 1} {
             set columns [lreverse $columns]
         }

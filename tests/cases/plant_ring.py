@@ -454,9 +454,10 @@ def plant(layout, top, mode, args):
 
 # ---- main ------------------------------------------------------------------
 
-def main(argv):
+def run(argv, name, usage, planter):
+    """Reads GDS_IN, plants one fault with planter and writes GDS_OUT."""
     if len(argv) < 4:
-        print(USAGE, file=sys.stderr)
+        print(usage, file=sys.stderr)
         return 2
     source, target, mode = argv[1:4]
     try:
@@ -465,16 +466,20 @@ def main(argv):
         tops = layout.top_cells()
         if len(tops) != 1:
             raise PlantError(f"{source} has {len(tops)} top cells, not one")
-        changed = plant(layout, tops[0], mode, argv[4:])
+        changed = planter(layout, tops[0], mode, argv[4:])
         if changed == 0:
             raise PlantError(f"mode {mode} changed nothing")
         os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
         layout.write(target)
     except (PlantError, RuntimeError) as error:
-        print(f"plant_ring: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 2
-    print(f"plant_ring: {' '.join([mode] + argv[4:])}: {changed} shapes changed")
+    print(f"{name}: {' '.join([mode] + argv[4:])}: {changed} changed")
     return 0
+
+
+def main(argv):
+    return run(argv, "plant_ring", USAGE, plant)
 
 
 if __name__ == "__main__":

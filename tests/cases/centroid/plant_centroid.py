@@ -5,20 +5,18 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)),
-                                "..", "..", "..", "check"))
+here = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(here, "..", "..", "..", "check"))
+sys.path.insert(0, os.path.join(here, ".."))
 
 import klayout.db as db
 import layout_nets
 from npn_roles import TERMINALS
+from plant_ring import PlantError, numbers, run, texts_named
 
 USAGE = """usage: plant_centroid.py GDS_IN GDS_OUT MODE [ARGS]
 modes: shift_net NET DX DY, swap_labels NAME NAME, rename_label OLD NEW,
        label_head ROW COLUMN lower|upper NAME"""
-
-
-class PlantError(Exception):
-    pass
 
 
 # ---- finding units ---------------------------------------------------------
@@ -87,36 +85,22 @@ def shift_net(layout, top, name, dx, dy):
     return len(moved)
 
 
-def texts(layout, cell):
-    for spec in layout_nets.TEXTS:
-        index = layout.find_layer(*spec)
-        if index is None:
-            continue
-        for shape in cell.shapes(index).each():
-            if shape.is_text():
-                yield shape
-
-
 def swap_labels(layout, top, first, second):
-    changed = 0
-    for shape in list(texts(layout, top)):
+    shapes = texts_named(layout, top, first) + texts_named(layout, top, second)
+    for shape in shapes:
         text = shape.text
-        if text.string in (first, second):
-            text.string = second if text.string == first else first
-            shape.text = text
-            changed += 1
-    return changed
+        text.string = second if text.string == first else first
+        shape.text = text
+    return len(shapes)
 
 
 def rename_label(layout, top, old, new):
-    changed = 0
-    for shape in list(texts(layout, top)):
+    shapes = texts_named(layout, top, old)
+    for shape in shapes:
         text = shape.text
-        if text.string == old:
-            text.string = new
-            shape.text = text
-            changed += 1
-    return changed
+        text.string = new
+        shape.text = text
+    return len(shapes)
 
 
 def label_head(layout, top, row, column, side, name):
@@ -141,13 +125,6 @@ def label_head(layout, top, row, column, side, name):
 
 # ---- main ------------------------------------------------------------------
 
-def numbers(mode, values):
-    try:
-        return [float(value) for value in values]
-    except ValueError:
-        raise PlantError(f"mode {mode} takes numbers, got {' '.join(values)}") from None
-
-
 def plant(layout, top, mode, args):
     if mode == "shift_net" and len(args) == 3:
         dx, dy = numbers(mode, args[1:])
@@ -163,26 +140,7 @@ def plant(layout, top, mode, args):
 
 
 def main(argv):
-    if len(argv) < 4:
-        print(USAGE, file=sys.stderr)
-        return 2
-    source, target, mode = argv[1:4]
-    try:
-        layout = db.Layout()
-        layout.read(source)
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise PlantError(f"{source} has {len(tops)} top cells, not one")
-        changed = plant(layout, tops[0], mode, argv[4:])
-        if changed == 0:
-            raise PlantError(f"mode {mode} changed nothing")
-        os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
-        layout.write(target)
-    except (PlantError, RuntimeError) as error:
-        print(f"plant_centroid: {error}", file=sys.stderr)
-        return 2
-    print(f"plant_centroid: {' '.join([mode] + argv[4:])}: {changed} changed")
-    return 0
+    return run(argv, "plant_centroid", USAGE, plant)
 
 
 if __name__ == "__main__":
