@@ -316,7 +316,8 @@ settling time after the end of the ramp, within 1 % of Vref at 60 us. The
 second starts from a forced zero state with the supply at VDD, every PMOS
 gate and the pass gate held at VDD and every NMOS gate, the core, the Q1
 node and the R2/R3 junction at VSS by .ic without uic. The Q1 branch
-current is read 20 us after each start from the voltage across R1 and one
+current is taken as its least value from 20 us to the end of each run,
+from the voltage across R1 and one
 rppd unit of the bench held at the middle of the chain. Against a 0 V
 source inside a copy of the cell it agreed within 13 ppm at tt and 27 C,
 on the revision with 33 R1 units.
@@ -337,8 +338,8 @@ fs        4.77 to 5.85    2.23 to 3.82           0.992
 The start-up sense npn13G2 peaks at 1.12 V of VCE (ff_bcs, 125 C), within
 its 1.6 V rating. Vref overshoots to 3.26 V, close to VDD, for about 1 us in
 both starts at tt and 27 C, because the pull-down takes the pass gate to
-ground until the core is up. No row limits this, and a block that takes
-Vref as its own reference sees it.
+ground until the core is up. The row startup_peak limits this to 1.5 V,
+and section 4.8 gives the figures of this revision against it.
 
 With the start-up pull-down opened (fault startup_open), the lesser Q1
 current 20 us after the two starts stayed between -1.5 and -0.1 nA at every
@@ -395,6 +396,88 @@ of three sigma (+1.62 and -1.62 mV in series with the non-inverting input,
 in scratch copies not committed) at ss_wcs, ff_bcs, slow_cold and
 fast_hot_low. The block started in every case, with at least 1.93 uA of Q1
 current 20 us after both starts and settling within 6.6 us.
+
+4.8 Pin load and start-up peak
+------------------------------
+
+The loop bench takes the load capacitance on Vref from the sign-off's
+cload (SIGNOFF_CLOAD), with 10 pF when none is given, so the row
+phase_margin_load runs at 0.1, 1, 3 and 10 pF. This revision meets
+neither phase_margin_load nor startup_peak, and both stay on the open
+list. The margins below come from ``signoff sim signoff/bandgap.toml loop
+--at cload=...`` at tt and ss_wcs (2026-12-26), as the least of -40, 27
+and 125 C.
+
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+corner     0.1 pF      1 pF        3 pF        10 pF       15 pF       20 pF
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+tt         41.6        30.2        37.3        64.3        71.5        -247.0
+ss_wcs     40.3        28.5        34.6        58.3        74.7        -1.2
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+
+The figures are in degrees. The current-buffer loop crosses over at
+gm_pass Cc / (2π C_pg C_vref), so a smaller pin load moves the crossover
+from 3.2 MHz (10 pF) to 11.5 MHz (1 pF) and into the amplifier's
+high-frequency poles. A larger load lets the main loop's gain fall through
+0 dB near 0.5 MHz, below the plateau of section 4.4, where its phase is
+near -180 degrees. Of the loads run, only 10 and 15 pF keep 45 degrees.
+
+The start-up bench now prints Vref at the end of each run (vref_end_v),
+its highest value in each run (vref_peak_v) and the peak supply current
+(idd_peak_ua), and icore_min_ua is the least Q1 current from 20 us to the
+end of each run. The sign-off run of this revision (``signoff run
+signoff/bandgap.toml``, 2026-12-26) gives the start-up figures below, as
+the least or greatest of -40, 27 and 125 C and of both runs.
+
+========  ==============  =============  ==================
+corner    Vref end (V)    Vref peak (V)  supply peak (uA)
+========  ==============  =============  ==================
+tt        1.240 to 1.241  3.24 to 3.27   475 to 765
+ss_wcs    1.245 to 1.249  2.94 to 2.97   366 to 583
+ff_bcs    1.235 to 1.237  3.54 to 3.57   597 to 972
+sf        1.240 to 1.241  3.24 to 3.27   474 to 765
+fs        1.240 to 1.241  3.24 to 3.27   474 to 762
+========  ==============  =============  ==================
+
+startup_level is met and startup_peak is not. The pull-down takes the pass
+gate to ground until the core is up, the replica then biases the amplifier
+to hold it there, and Vref follows the supply for about 1 us. The
+crossings of section 4.7 were run again with the new figures
+(``signoff sim design/crossings/bandgap.toml startup|loop``, 2026-12-26).
+Vref ended within 1.227 to 1.257 V at every crossing, so startup_level
+holds there as well, it peaked at 2.97 to 3.27 V with up to 769 uA from the
+supply, and the least phase_margin_load figure was 28.5 degrees (slow_cold,
+1 pF, -40 C), the same as at ss_wcs.
+
+Two designs were tried for the two rows, and neither was taken.
+
+1. An output capacitor inside the cell: four cap_cmim of 60 x 60 um
+   (about 21.6 pF) from Vref to vss, with the compensation capacitor swept
+   from 21 to 54 um a side (``signoff sim`` of the loop bench on scratch
+   copies at tt, 0.1, 10 and 20 pF). At every size tried (21, 26, 30, 36,
+   44 and 54 um) the least margin was below zero, and no load kept more
+   than 53 degrees. The current buffer needs a load window of less
+   than 2:1, which a fixed inner capacitor cannot give across corners.
+2. An NMOS source follower as pass device, with the compensation capacitor
+   (18 x 18 um) from the pass gate to vss, so that the pass gate is the
+   dominant pole and Vref, a source, has its pole near gm/C_load. The
+   start-up pulls the pass gate up through a stack of twelve long PMOS,
+   released by the Q1 sense through a clamped node and an inverter. The
+   runs of its last steps on the schematic gave at least 77.3 degrees for
+   0.1 to 20 pF at every corner and temperature, Vref peaks of at most
+   1.46 V (ff_bcs, -40 C), vref_end_v within 1.235 to 1.250 V, supply
+   rejection of at least 65 dB and settling within 11.1 us. Its operating point failed to converge in
+   3 of 40 tempco mismatch samples, in the psrr bench at ss_wcs at -40
+   and 27 C (the solver's transient fallback then stopped at a singular
+   matrix in the npn13G2 instances). An earlier step of the same attempt,
+   with a second cascode on the input side, also failed under the
+   hbt_ratio_1to1 fault. With the threshold device's gate back on q1, or
+   with the bias chain of the first revision, the failing tempco sample
+   and the ss_wcs psrr run converged, but the first of these raised that
+   sample's tc to 50.8 ppm/K, and neither was run over the whole
+   specification, so the cause is not settled.
+   The attempt is kept as design/review/follower_attempt.patch, and its
+   runs were made in scratch copies that are not committed.
 
 5 Simulation settings
 =====================

@@ -326,3 +326,51 @@ form of the first review.
        copy of the script with ph() in place of cph() failed them) and both comp_cap_deleted
        entries, caught (``signoff run signoff/bandgap.toml``, 2026-12-25).
      - met
+
+4 Review of the bandgap schematic
+=================================
+
+The bandgap schematic was reviewed by simulation at the locked corners, the
+crossings and several pin loads. Findings 20 to 22 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 20
+     - The loop needs the benches' 10 pF: with 1 pF on Vref the margin is
+       31.1 degrees at tt and 28.5 degrees at ss_wcs and -40 C.
+     - high
+     - The loop bench takes the pin load from cload, and the locked row
+       phase_margin_load holds the margin at 0.1, 1, 3 and 10 pF.
+     - the tests cload-1p, cload-10p, cload-apart, cload-empty, cload-word
+       and cload-negative, and phase_margin_load in ``signoff run
+       signoff/bandgap.toml`` (2026-12-26), least 28.5 degrees (ss_wcs, 1 pF, -40 C).
+       Two redesigns are recorded in section 4.8 of the bandgap datasheet.
+     - open, on the pending list
+   * - 21
+     - Vref overshoots to the supply at power-up, 3.26 V at tt and 27 C.
+     - high
+     - The startup bench prints vref_peak_v for both runs, held by the
+       locked row startup_peak to at most 1.5 V.
+     - the tests peak-ramp, peak-forced and peak-limits, and startup_peak
+       in the same sign-off run, greatest 3.565 V (ff_bcs, -40 C).
+     - open, on the pending list
+   * - 22
+     - A start-up into a wrong level passes settling, and the core current
+       is sampled at one instant.
+     - high
+     - The startup bench prints vref_end_v for both runs, held by the
+       locked row startup_level, and icore_min_ua is the least Q1 current
+       from 20 us to the end of each run.
+     - the tests level-low (a Vref that steps to 0.6 V by 5 us settles but
+       fails startup_level), level-inside and core-drop (2 uA that drops
+       to zero from 25 to 45 us gives 0), and startup_level in the same
+       sign-off run, 1.2349 to 1.2486 V.
+     - met on the schematic

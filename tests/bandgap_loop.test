@@ -17,12 +17,15 @@ file mkdir $folder
 # Runs the loop script in build/tests/bandgap_loop/name as signoff would and
 # returns its exit status, the figures it printed and its error text.
 proc probe {name netlist header args} {
-    global env folder script
+    global env folder script cload
     set dir [file join $folder $name]
     file mkdir $dir
     set saved [array get env SIGNOFF_*]
     array set env [list SIGNOFF_DIR $dir SIGNOFF_HEADER $header \
         SIGNOFF_NETLIST $netlist]
+    if {[info exists cload]} {
+        set env(SIGNOFF_CLOAD) $cload
+    }
     set status [catch {
         exec [info nameofexecutable] $script {*}$args 2> [file join $dir stderr.txt]
     } output]
@@ -86,6 +89,32 @@ proc kit_header {} {
     set path [file join $folder kit_header.spice]
     write_text $path $text
     return $path
+}
+
+# a run of the ideal two-pole loop with SIGNOFF_CLOAD set to value
+proc loaded {name value} {
+    global cload
+    set cload $value
+    try {
+        return [ideal $name two_pole_45]
+    } finally {
+        unset cload
+    }
+}
+
+# Margin, crossover and gain at 1 kHz of the two-pole loop with c on vref,
+# from |T| = 1 solved as a quadratic in the square of the frequency.
+proc two_pole {c} {
+    global pi vref_r
+    set p1 [expr {1 / (2 * $pi * 1e6 * 69e-12)}]
+    set p2 [expr {1 / (2 * $pi * $vref_r * $c)}]
+    set a0 [expr {1e-3 * 0.1e-3 * $vref_r * 1e6}]
+    set a [expr {1 / ($p1 * $p1 * $p2 * $p2)}]
+    set b [expr {1 / ($p1 * $p1) + 1 / ($p2 * $p2)}]
+    set c [expr {1 - $a0 * $a0}]
+    set fc [expr {sqrt((-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a))}]
+    set pm [expr {180 - (atan($fc / $p1) + atan($fc / $p2)) * 180 / $pi}]
+    return [list $pm $fc]
 }
 
 proc figure {run name} {
@@ -275,6 +304,43 @@ test ideal-two-pole-60 {a two-pole loop of 60 degrees} -body {
     list [near [figure $run pm_deg] $pm 2] [near [figure $run pm_deg] 60.061 2] \
         [near [figure $run crossover_khz] [expr {$fc / 1e3}] [expr {$fc / 1e3 * 0.01}]]
 } -result {ok ok ok}
+
+# ---- pin load ----------------------------------------------------------------
+
+test cload-1p {1 pF on vref moves the vref pole up tenfold} -body {
+    # p2 = 1 / (2 pi 9900.99 1p) = 16.07465 MHz, fc = 2.261484 MHz, pm 82.050 degrees
+    set run [loaded cload_1p 1p]
+    lassign [two_pole 1e-12] pm fc
+    list [near [figure $run pm_deg] $pm 1] [near $pm 82.050 0.001] \
+        [near [figure $run crossover_khz] [expr {$fc / 1e3}] [expr {$fc / 1e3 * 0.01}]]
+} -result {ok ok ok}
+
+test cload-10p {10 pF on vref gives the margin of the unloaded run} -body {
+    set run [loaded cload_10p 10p]
+    set plain [ideal cload_none two_pole_45]
+    lassign [two_pole 10e-12] pm fc
+    list [near [figure $run pm_deg] $pm 2] [near [figure $run pm_deg] 44.994 2] \
+        [expr {abs([figure $run pm_deg] - [figure $plain pm_deg]) < 1e-6}]
+} -result {ok ok 1}
+
+test cload-apart {the margins at 1 pF and 10 pF differ by the analytic step} -body {
+    set small [figure [loaded apart_1p 1p] pm_deg]
+    set large [figure [loaded apart_10p 1e-11] pm_deg]
+    set step [expr {[lindex [two_pole 1e-12] 0] - [lindex [two_pole 10e-12] 0]}]
+    list [near [expr {$small - $large}] $step 1] [expr {$step > 35}]
+} -result {ok 1}
+
+test cload-empty {an empty SIGNOFF_CLOAD fails} -body {
+    refusal [loaded cload_empty ""]
+} -result {loop: SIGNOFF_CLOAD is set but empty}
+
+test cload-word {a SIGNOFF_CLOAD that is no number fails} -body {
+    refusal [loaded cload_word tenp]
+} -result {loop: SIGNOFF_CLOAD tenp is no capacitance (a number with an optional f, p, n, u or m)}
+
+test cload-negative {a negative SIGNOFF_CLOAD fails} -body {
+    refusal [loaded cload_negative -1p]
+} -result {loop: SIGNOFF_CLOAD -1p is negative}
 
 test ideal-three-pole {a loop past -180 degrees prints its negative margin} -body {
     # A0 = 1m * 10u * 10k * 0.1m * 1meg * 9900.99 = 99.0099

@@ -13,7 +13,9 @@ file delete -force $folder
 file mkdir $folder
 
 set figures {settle_us icore_min_ua vce_peak_v
-             icore_ramp_ua icore_forced_ua vce_ramp_v vce_forced_v}
+             icore_ramp_ua icore_forced_ua vce_ramp_v vce_forced_v
+             vref_end_v vref_peak_v idd_peak_ua}
+set limits    [file join $root signoff bandgap.limits.toml]
 
 # ---- bench runs ------------------------------------------------------------
 
@@ -30,6 +32,57 @@ proc startup {name standin {body ""}} {
     append text ".include [file join $standins $standin]\n"
     append text $body
     return [spice_run $name [file join $folder $name] $text $figures]
+}
+
+# Every value printed under figure in the run of name, in order. The bench
+# prints vref_end_v and vref_peak_v once for each run.
+proc every {name figure} {
+    global folder
+    set text [read_text [file join $folder $name ngspice.log]]
+    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+    set values {}
+    foreach {- value} [regexp -all -inline -line "^\\s*$figure\\s*=\\s*($number)\\s*\$" $text] {
+        lappend values $value
+    }
+    return $values
+}
+
+# {min max} of a row of the bandgap's locked limits, "" for a side it lacks
+proc row_limits {row} {
+    global limits
+    set text [read_text $limits]
+    set start [string first "name   = \"$row\"" $text]
+    if {$start < 0} {
+        error "no row $row in $limits"
+    }
+    set block [string range $text $start end]
+    set next [string first {[[spec]]} $block]
+    if {$next > 0} {
+        set block [string range $block 0 $next]
+    }
+    set bounds {}
+    foreach side {min max} {
+        if {[regexp -line "^$side\\s*=\\s*(\\S+)" $block -> value]} {
+            lappend bounds $value
+        } else {
+            lappend bounds ""
+        }
+    }
+    return $bounds
+}
+
+# positions in a list of the values that fall outside a row
+proc outside {row values} {
+    lassign [row_limits $row] low high
+    set found {}
+    set index 0
+    foreach value $values {
+        if {($low ne "" && $value < $low) || ($high ne "" && $value > $high)} {
+            lappend found $index
+        }
+        incr index
+    }
+    return $found
 }
 
 # deck body with one line replaced, failing when the line is not there
@@ -136,6 +189,50 @@ test least-forced {less current after the forced start, higher VCE after the ram
          [near $vce_forced_v 0.9 1e-6] \
          [near $vce_peak_v 1.1 1e-6]
 } -result {ok ok ok ok ok ok}
+
+# ---- level, peak and a current that drops -----------------------------------
+
+test level-low {a Vref that steps to 0.6 V by 5 us settles yet fails startup_level} -body {
+    set values [startup level_low level_low.spice]
+    set ends [every level_low vref_end_v]
+    list [expr {[dict get $values settle_us] < 20}] [llength $ends] \
+        [near [lindex $ends 0] 0.6 1e-6] [near [lindex $ends 1] 0.6 1e-6] \
+        [outside startup_level $ends]
+} -result {1 2 ok ok {0 1}}
+
+test level-inside {the ends of a 1.2 V start lie inside startup_level} -body {
+    startup level_inside settle_rc.spice
+    set ends [every level_inside vref_end_v]
+    list [llength $ends] [outside startup_level $ends]
+} -result {2 {}}
+
+test core-drop {a Q1 current gone from 25 to 45 us gives a least of 0} -body {
+    # sampled at 21 us, as the bench once did, it would read 2 uA
+    set values [startup core_drop core_drop.spice]
+    dict with values {}
+    list [near $icore_ramp_ua 0.0 1e-3] [near $icore_forced_ua 2.0 2e-4] \
+         [near $icore_min_ua 0.0 1e-3]
+} -result {ok ok ok}
+
+test peak-ramp {the higher peak after the ramp fails startup_peak} -body {
+    startup peak_ramp peak_ramp.spice
+    set peaks [every peak_ramp vref_peak_v]
+    set ends [every peak_ramp vref_end_v]
+    list [near [lindex $peaks 0] 1.55 1e-6] [near [lindex $peaks 1] 1.45 1e-6] \
+        [outside startup_peak $peaks] \
+        [near [lindex $ends 0] 1.24 1e-6] [near [lindex $ends 1] 1.25 1e-6]
+} -result {ok ok 0 ok ok}
+
+test peak-forced {the higher peak after the forced start fails startup_peak} -body {
+    startup peak_forced peak_forced.spice
+    set peaks [every peak_forced vref_peak_v]
+    list [near [lindex $peaks 0] 1.45 1e-6] [near [lindex $peaks 1] 1.55 1e-6] \
+        [outside startup_peak $peaks]
+} -result {ok ok 1}
+
+test peak-limits {startup_peak and startup_level are read from the locked rows} -body {
+    list [row_limits startup_peak] [row_limits startup_level]
+} -result {{{} 1.5} {1.18 1.30}}
 
 # ---- held nets -------------------------------------------------------------
 

@@ -401,7 +401,27 @@ proc loop::cells_text {netlist holder devices gate} {
     return $text
 }
 
-proc loop::deck {netlist header site options} {
+# The pin load of a locked row comes as $SIGNOFF_CLOAD (for example 0.1p),
+# and runs without one take the other benches' 10 pF.
+proc loop::load_capacitance {} {
+    global env
+    if {![info exists env(SIGNOFF_CLOAD)]} {
+        return 10p
+    }
+    set value [string trim $env(SIGNOFF_CLOAD)]
+    if {$value eq ""} {
+        error "SIGNOFF_CLOAD is set but empty"
+    }
+    if {[string index $value 0] eq "-"} {
+        error "SIGNOFF_CLOAD $value is negative"
+    }
+    if {![regexp -nocase {^\+?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?[fpnum]?f?$} $value]} {
+        error "SIGNOFF_CLOAD $value is no capacitance (a number with an optional f, p, n, u or m)"
+    }
+    return $value
+}
+
+proc loop::deck {netlist header site options {cload 10p}} {
     variable bench_nets
     variable sweep
     lassign $site holder path devices
@@ -434,7 +454,7 @@ proc loop::deck {netlist header site options} {
     append text [join [list \
         "Vdd    vdd   0     {vdd}" \
         "Xdut   [join $nets { }]  $cell" \
-        "Cload  vref  0     10p" \
+        "Cload  vref  0     $cload" \
         "Rload  vref  0     1meg" \
         "" \
         "* Both runs share one parse of the deck, so mismatch samples are" \
@@ -652,10 +672,12 @@ proc loop::main {arguments} {
         error "no header at $header"
     }
 
+    set cload [load_capacitance]
+
     set netlist [parse [read_file $env(SIGNOFF_NETLIST)]]
     set site [probe_site $netlist $options]
     set channel [open [file join $dir loop.sp] w]
-    puts -nonewline $channel [deck $netlist $header $site $options]
+    puts -nonewline $channel [deck $netlist $header $site $options $cload]
     close $channel
 
     run $dir

@@ -36,8 +36,10 @@ XR1     r1in   r1low  0     rppd w=1u l=8u b=0
 .control
 * The ramp run lasts 60 us, three times the settling limit, so that a slow
 * drift shows as a late exit from the band instead of moving the final
-* value. The forced run needs only its current at 20 us and its VCE peak,
+* value. The forced run needs only its current from 20 us and its peaks,
 * and a short window keeps an oscillating block to about a minute a run.
+* vref_end_v and vref_peak_v are printed once for each run, and each
+* value is held to its row.
 
 * ---- supply ramp
 tran 20n 60u 0 100n
@@ -47,21 +49,28 @@ let band = abs(v(vref) / vref_final - 1)
 meas tran t_band when band=0.01 cross=last
 * Vref can enter the band before the ramp ends.
 let settle_us = max((t_band - 1u) * 1e6, 0)
-meas tran i_ramp find i(vr1) at=21u
+meas tran i_ramp min i(vr1) from=20u to=60u
 let vce = v(xdut.xstart.sc) - v(xdut.xstart.se)
 let vce_ramp_v = vecmax(vce)
 let icore_ramp_ua = i_ramp * 1e6
-print settle_us icore_ramp_ua vce_ramp_v
+let vref_end_v = vref_final
+let vref_peak_v = vecmax(v(vref))
+let idd_peak_ua = vecmax(-i(vdd)) * 1e6
+print settle_us icore_ramp_ua vce_ramp_v vref_end_v vref_peak_v idd_peak_ua
 
 * ---- forced zero state
 alterparam forced = 1
 reset
 tran 20n 25u 0 100n
-meas tran i_forced find i(vr1) at=20u
+meas tran i_forced min i(vr1) from=20u to=25u
+meas tran vref_last find v(vref) at=25u
 let vce = v(xdut.xstart.sc) - v(xdut.xstart.se)
 let vce_forced_v = vecmax(vce)
 let icore_forced_ua = i_forced * 1e6
-print icore_forced_ua vce_forced_v
+let vref_end_v = vref_last
+let vref_peak_v = vecmax(v(vref))
+let idd_peak_ua = vecmax(-i(vdd)) * 1e6
+print icore_forced_ua vce_forced_v vref_end_v vref_peak_v idd_peak_ua
 
 * ---- both runs
 let icore_min_ua = min({$ramp}.icore_ramp_ua, icore_forced_ua)

@@ -1,0 +1,13 @@
+* ---------------------------------------------------------------------------
+* level_low.spice     startup stand-in, Vref steps to 0.6 V by 5 us
+* ---------------------------------------------------------------------------
+
+.include parts.spice
+
+.subckt bandgap vdd vss vref
+Xamp    vdd   vss   pg    nb    pb    ncas  pcas  amp    standin_amp
+Xstart  vdd   vss   q1    core  pg    mode  start standin_start
+Xheld   vdd   vss   pg    nb    pb    ncas  pcas  r23    amp  start  mode  standin_held
+Xcore   core  q1    vss   mode  standin_core
+Vref    vref  vss   pwl(0 0 1u 0 5u 0.6)
+.ends
