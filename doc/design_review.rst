@@ -330,8 +330,9 @@ form of the first review.
 4 Review of the bandgap schematic
 =================================
 
-The bandgap schematic was reviewed by simulation at the locked corners, the
-crossings and several pin loads. Findings 20 to 22 are listed below.
+Findings 20 to 22 come from simulations of the bandgap schematic at the
+locked corners, the crossings and several pin loads (Design review of the
+architecture, Review of the bandgap schematic). They are listed below.
 
 .. list-table::
    :header-rows: 1
