@@ -102,19 +102,22 @@ proc loaded {name value} {
     }
 }
 
-# Margin, crossover and gain at 1 kHz of the two-pole loop with c on vref,
-# from |T| = 1 solved as a quadratic in the square of the frequency.
-proc two_pole {c} {
+# Margin, crossover and gain at 1 kHz of the ideal two-pole loop with cpg
+# at pg and cload on vref, from |T| = 1 solved as a quadratic in the
+# square of the frequency:
+#   u^2 / (p1 p2)^2 + u (1/p1^2 + 1/p2^2) + 1 - A0^2 = 0, u = fc^2
+proc two_pole {cpg cload} {
     global pi vref_r
-    set p1 [expr {1 / (2 * $pi * 1e6 * 69e-12)}]
-    set p2 [expr {1 / (2 * $pi * $vref_r * $c)}]
+    set p1 [expr {1 / (2 * $pi * 1e6 * $cpg)}]
+    set p2 [expr {1 / (2 * $pi * $vref_r * $cload)}]
     set a0 [expr {1e-3 * 0.1e-3 * $vref_r * 1e6}]
     set a [expr {1 / ($p1 * $p1 * $p2 * $p2)}]
     set b [expr {1 / ($p1 * $p1) + 1 / ($p2 * $p2)}]
     set c [expr {1 - $a0 * $a0}]
     set fc [expr {sqrt((-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a))}]
     set pm [expr {180 - (atan($fc / $p1) + atan($fc / $p2)) * 180 / $pi}]
-    return [list $pm $fc]
+    set g1k [expr {20 * log10($a0 / sqrt((1 + (1e3 / $p1) ** 2) * (1 + (1e3 / $p2) ** 2)))}]
+    return [list $pm $fc $g1k]
 }
 
 proc figure {run name} {
@@ -272,18 +275,9 @@ test ideal-two-pole-45 {a two-pole loop of 45 degrees} -body {
     # A0 = 1m * 0.1m * 9900.99 * 1meg = 990.099
     # p1 = 1 / (2 pi 1meg 69p) = 2306.59 Hz at pg
     # p2 = 1 / (2 pi 9900.99 10p) = 1.607465 MHz at vref
-    # |T| = 1: u^2 / (p1 p2)^2 + u (1/p1^2 + 1/p2^2) + 1 - A0^2 = 0, u = fc^2
     # fc = 1.612387 MHz, pm = 180 - 89.918 - 45.088 = 44.994 degrees
     set run [ideal two_pole_45 two_pole_45]
-    set p1 [expr {1 / (2 * $pi * 1e6 * 69e-12)}]
-    set p2 [expr {1 / (2 * $pi * $vref_r * 10e-12)}]
-    set a0 [expr {1e-3 * 0.1e-3 * $vref_r * 1e6}]
-    set a [expr {1 / ($p1 * $p1 * $p2 * $p2)}]
-    set b [expr {1 / ($p1 * $p1) + 1 / ($p2 * $p2)}]
-    set c [expr {1 - $a0 * $a0}]
-    set fc [expr {sqrt((-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a))}]
-    set pm [expr {180 - (atan($fc / $p1) + atan($fc / $p2)) * 180 / $pi}]
-    set g1k [expr {20 * log10($a0 / sqrt((1 + (1e3 / $p1) ** 2) * (1 + (1e3 / $p2) ** 2)))}]
+    lassign [two_pole 69e-12 10e-12] pm fc g1k
     list [near [figure $run pm_deg] $pm 2] [near [figure $run pm_deg] 44.994 2] \
         [near [figure $run crossover_khz] [expr {$fc / 1e3}] [expr {$fc / 1e3 * 0.01}]] \
         [near [figure $run gain_1k_db] $g1k 0.05]
@@ -293,14 +287,7 @@ test ideal-two-pole-60 {a two-pole loop of 60 degrees} -body {
     # p1 = 1 / (2 pi 1meg 147p) = 1082.69 Hz, A0 and p2 as for 45 degrees
     # fc = 928.294 kHz, pm = 180 - 89.933 - 30.006 = 60.061 degrees
     set run [ideal two_pole_60 two_pole_60]
-    set p1 [expr {1 / (2 * $pi * 1e6 * 147e-12)}]
-    set p2 [expr {1 / (2 * $pi * $vref_r * 10e-12)}]
-    set a0 [expr {1e-3 * 0.1e-3 * $vref_r * 1e6}]
-    set a [expr {1 / ($p1 * $p1 * $p2 * $p2)}]
-    set b [expr {1 / ($p1 * $p1) + 1 / ($p2 * $p2)}]
-    set c [expr {1 - $a0 * $a0}]
-    set fc [expr {sqrt((-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a))}]
-    set pm [expr {180 - (atan($fc / $p1) + atan($fc / $p2)) * 180 / $pi}]
+    lassign [two_pole 147e-12 10e-12] pm fc
     list [near [figure $run pm_deg] $pm 2] [near [figure $run pm_deg] 60.061 2] \
         [near [figure $run crossover_khz] [expr {$fc / 1e3}] [expr {$fc / 1e3 * 0.01}]]
 } -result {ok ok ok}
@@ -310,7 +297,7 @@ test ideal-two-pole-60 {a two-pole loop of 60 degrees} -body {
 test cload-1p {1 pF on vref moves the vref pole up tenfold} -body {
     # p2 = 1 / (2 pi 9900.99 1p) = 16.07465 MHz, fc = 2.261484 MHz, pm 82.050 degrees
     set run [loaded cload_1p 1p]
-    lassign [two_pole 1e-12] pm fc
+    lassign [two_pole 69e-12 1e-12] pm fc
     list [near [figure $run pm_deg] $pm 1] [near $pm 82.050 0.001] \
         [near [figure $run crossover_khz] [expr {$fc / 1e3}] [expr {$fc / 1e3 * 0.01}]]
 } -result {ok ok ok}
@@ -318,7 +305,7 @@ test cload-1p {1 pF on vref moves the vref pole up tenfold} -body {
 test cload-10p {10 pF on vref gives the margin of the unloaded run} -body {
     set run [loaded cload_10p 10p]
     set plain [ideal cload_none two_pole_45]
-    lassign [two_pole 10e-12] pm fc
+    lassign [two_pole 69e-12 10e-12] pm fc
     list [near [figure $run pm_deg] $pm 2] [near [figure $run pm_deg] 44.994 2] \
         [expr {abs([figure $run pm_deg] - [figure $plain pm_deg]) < 1e-6}]
 } -result {ok ok 1}
@@ -326,7 +313,7 @@ test cload-10p {10 pF on vref gives the margin of the unloaded run} -body {
 test cload-apart {the margins at 1 pF and 10 pF differ by the analytic step} -body {
     set small [figure [loaded apart_1p 1p] pm_deg]
     set large [figure [loaded apart_10p 1e-11] pm_deg]
-    set step [expr {[lindex [two_pole 1e-12] 0] - [lindex [two_pole 10e-12] 0]}]
+    set step [expr {[lindex [two_pole 69e-12 1e-12] 0] - [lindex [two_pole 69e-12 10e-12] 0]}]
     list [near [expr {$small - $large}] $step 1] [expr {$step > 35}]
 } -result {ok 1}
 

@@ -38,11 +38,11 @@ proc startup {name standin {body ""}} {
 # prints vref_end_v and vref_peak_v once for each run.
 proc every {name figure} {
     global folder
-    set text [read_text [file join $folder $name ngspice.log]]
-    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
     set values {}
-    foreach {- value} [regexp -all -inline -line "^\\s*$figure\\s*=\\s*($number)\\s*\$" $text] {
-        lappend values $value
+    foreach {printed_figure value} [printed [read_text [file join $folder $name ngspice.log]]] {
+        if {$printed_figure eq $figure} {
+            lappend values $value
+        }
     }
     return $values
 }
@@ -50,25 +50,20 @@ proc every {name figure} {
 # {min max} of a row of the bandgap's locked limits, "" for a side it lacks
 proc row_limits {row} {
     global limits
-    set text [read_text $limits]
-    set start [string first "name   = \"$row\"" $text]
-    if {$start < 0} {
-        error "no row $row in $limits"
+    set script {
+import sys, tomllib
+with open(sys.argv[1], "rb") as handle:
+    rows = [spec for spec in tomllib.load(handle).get("spec", [])
+            if spec.get("name") == sys.argv[2]]
+if len(rows) != 1:
+    sys.exit(f"{len(rows)} rows named {sys.argv[2]} in {sys.argv[1]}")
+print(rows[0].get("min", ""), rows[0].get("max", ""), sep="|")
+}
+    lassign [run_python -c $script $limits $row] status output
+    if {$status != 0} {
+        error "row_limits: $output"
     }
-    set block [string range $text $start end]
-    set next [string first {[[spec]]} $block]
-    if {$next > 0} {
-        set block [string range $block 0 $next]
-    }
-    set bounds {}
-    foreach side {min max} {
-        if {[regexp -line "^$side\\s*=\\s*(\\S+)" $block -> value]} {
-            lappend bounds $value
-        } else {
-            lappend bounds ""
-        }
-    }
-    return $bounds
+    return [split [string trim $output] |]
 }
 
 # positions in a list of the values that fall outside a row
@@ -231,8 +226,9 @@ test peak-forced {the higher peak after the forced start fails startup_peak} -bo
 } -result {ok ok 1}
 
 test peak-limits {startup_peak and startup_level are read from the locked rows} -body {
-    list [row_limits startup_peak] [row_limits startup_level]
-} -result {{{} 1.5} {1.18 1.30}}
+    list [row_limits startup_peak] [row_limits startup_level] \
+        [catch {row_limits absent_row} message] $message
+} -match glob -result {{{} 1.5} {1.18 1.3} 1 {row_limits: 0 rows named absent_row in */bandgap.limits.toml}}
 
 # ---- held nets -------------------------------------------------------------
 

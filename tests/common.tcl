@@ -105,6 +105,18 @@ proc deck_body {path} {
 # "name = number". Fails on a failed run, on any Error line and when one of
 # the figures is missing, because ngspice exits cleanly after some of its
 # errors. The first Error line names the cause better than the exit status.
+# Every "name = number" line of ngspice output, as a flat list of figure
+# and value in the order printed.
+proc printed {output} {
+    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+    set pairs {}
+    foreach {- figure value} [regexp -all -inline -line \
+            "^\\s*(\\w+)\\s*=\\s*($number)\\s*\$" $output] {
+        lappend pairs $figure $value
+    }
+    return $pairs
+}
+
 proc spice_run {name dir text figures} {
     spice::setup
     set failed [catch {spice::run $dir $name $text {}} message]
@@ -118,10 +130,8 @@ proc spice_run {name dir text figures} {
         error $message
     }
 
-    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
     set values [dict create]
-    foreach {- figure value} [regexp -all -inline -line \
-            "^\\s*(\\w+)\\s*=\\s*($number)\\s*\$" $output] {
+    foreach {figure value} [printed $output] {
         dict set values $figure $value
     }
     foreach figure $figures {

@@ -421,7 +421,7 @@ proc loop::load_capacitance {} {
     return $value
 }
 
-proc loop::deck {netlist header site options {cload 10p}} {
+proc loop::deck {netlist header site options cload} {
     variable bench_nets
     variable sweep
     lassign $site holder path devices
