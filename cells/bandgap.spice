@@ -10,13 +10,13 @@
 * ---- bipolar pair, Q1 36 units and Q2 288 units ---------------------------
 XQ      q1    q2    vss   npn_array
 
-* ---- amplifier and pass device --------------------------------------------
-* The R2/R3 junction goes to the non-inverting input, because the pass
-* device inverts once more.
-XAMP    vdd   vss   r23   q1    vref  pg    nb    pb    ncas  pcas  bandgap_amp
+* ---- amplifier and pass follower -------------------------------------------
+* The R2/R3 junction goes to the inverting input, because the follower
+* does not invert.
+XAMP    vdd   vss   q1    r23   vref  pg    nb    pb    ncas  pcas  bandgap_amp
 
 * ---- start-up -------------------------------------------------------------
-XSTART  vdd   vss   q1    core  pg    bandgap_startup
+XSTART  vdd   vss   q1    core  vref  pg    pb    bandgap_startup
 
 * ---- R4, output to core node, 20 units ------------------------------------
 XR4_1    vref    r4_1    vss  rppd w=1u l=8u b=0

@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
-* bandgap_startup.spice     start-up sense and pass-gate pull-down
+* bandgap_startup.spice     start-up sense and pass-gate pull-up
 * ---------------------------------------------------------------------------
 
-.subckt bandgap_startup vdd vss q1 core pg
+.subckt bandgap_startup vdd vss q1 core vref pg pb
 
 * ---- sense of the Q1 current ------------------------------------------------
 * One unit for every four Q1 units, so that the copy, set with XRE, stays
@@ -19,9 +19,45 @@ XQS_9   sc    q1    se    vss   npn13G2 Nx=1 selft=0
 XRE     se    vss   vss   rhigh w=0.5u l=28u b=0
 XMSC    gpd   core  sc    vss   sg13_hv_nmos w=4u   l=1u  ng=1
 
-* ---- threshold, clamp and pull-down ---------------------------------------
-XMTH    gpd   q1    vdd   vdd   sg13_hv_pmos w=0.5u l=320u ng=1
-XMCL    vdd   q1    gpd   vss   sg13_hv_nmos w=20u  l=0.5u ng=2
-XMPD    pg    gpd   vss   vss   sg13_hv_nmos w=0.5u l=8u  ng=1
+* ---- threshold and clamps ---------------------------------------------------
+* XMTH's gate sits on Vref, a low-impedance node. On q1 its 0.3 pF of
+* gate capacitance to VDD coupled the supply into the core and cost 9 dB
+* of supply rejection. The diodes hold gpd near 1.4 V while the core is
+* off, so that the sense pulls it below the inverter's threshold within a
+* few hundred ns; swinging to VDD, it released the pull-up only after Vref
+* had passed 1.9 V. XMCL holds gpd near 0.3 V once the core is up, which
+* keeps the sense out of saturation.
+XMTH    gpd   vref  vdd   vdd   sg13_hv_pmos w=0.5u l=320u ng=1
+XMCL    vdd   core  gpd   vss   sg13_hv_nmos w=20u  l=0.5u ng=2
+XMDC1   gpd   gpd   dc1   vss   sg13_hv_nmos w=1u   l=1u  ng=1
+XMDC2   dc1   dc1   vss   vss   sg13_hv_nmos w=1u   l=1u  ng=1
+
+* ---- inverter and pass-gate pull-up ----------------------------------------
+* XMIP takes its bias from the amplifier, so it is off in the zero state
+* and XMIN wins while gpd is high. The pull-up is the switch XMPU_1 at the
+* pass gate under a chain of eleven long devices whose gates sit on Vref,
+* about 0.3 uA in all at power-up, so that the pass gate rises at about
+* 0.6 V/us and the sense releases it before Vref passes its level. The
+* chain weakens as Vref rises. With four devices, Vref peaked at 1.65 V.
+* With all twelve gates on gpu, the chain's inner nodes were held by
+* leakage alone once the pull-up was off, and at -40 C the operating
+* point failed in Newton, gmin and source stepping alike (3 of 40 tempco
+* mismatch samples, the psrr bench at ss_wcs). With the gates on Vref the
+* inner nodes sit at VDD through the chain, and no chain gate sees more
+* than VDD - Vref at the operating point.
+XMIN    gpu   gpd   vss   vss   sg13_hv_nmos w=1u   l=4u  ng=1
+XMIP    gpu   pb    vdd   vdd   sg13_hv_pmos w=2u   l=2u  ng=1
+XMPU_1  pg    gpu   pu1   vdd   sg13_hv_pmos w=0.5u l=10u ng=1
+XMPU_2  pu1   vref  pu2   vdd   sg13_hv_pmos w=0.5u l=10u ng=1
+XMPU_3  pu2   vref  pu3   vdd   sg13_hv_pmos w=0.5u l=10u ng=1
+XMPU_4  pu3   vref  pu4   vdd   sg13_hv_pmos w=0.5u l=10u ng=1
+XMPU_5  pu4   vref  pu5   vdd   sg13_hv_pmos w=0.5u l=10u ng=1
+XMPU_6  pu5   vref  pu6   vdd   sg13_hv_pmos w=0.5u l=10u ng=1
+XMPU_7  pu6   vref  pu7   vdd   sg13_hv_pmos w=0.5u l=10u ng=1
+XMPU_8  pu7   vref  pu8   vdd   sg13_hv_pmos w=0.5u l=10u ng=1
+XMPU_9  pu8   vref  pu9   vdd   sg13_hv_pmos w=0.5u l=10u ng=1
+XMPU_10 pu9   vref  pu10  vdd   sg13_hv_pmos w=0.5u l=10u ng=1
+XMPU_11 pu10  vref  pu11  vdd   sg13_hv_pmos w=0.5u l=10u ng=1
+XMPU_12 pu11  vref  vdd   vdd   sg13_hv_pmos w=0.5u l=10u ng=1
 
 .ends

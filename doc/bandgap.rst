@@ -6,7 +6,7 @@ COBRIL bandgap reference
 =========
 
 The reference is a two-branch bandgap core on the npn_array cell, closed by
-a folded-cascode amplifier that drives a PMOS pass device. Q1 (36 units)
+a folded-cascode amplifier that drives an NMOS pass follower. Q1 (36 units)
 and Q2 (288 units) are diode-connected, in the q36 size of npn_array. The core node feeds Q1 through R1
 and Q2 through R3 and R2, so the amplifier forces the Q1 node and the R2/R3
 junction to one voltage and the PTAT current ΔVBE/R2 flows in both
@@ -15,15 +15,17 @@ series chain of rppd units of w = 1 um and l = 8 um (about 2.1 kOhm each),
 with the unit counts of the sizing study. The schematic is held to the
 specification before layout, so every figure below is a schematic figure.
 
-The R2/R3 junction goes to the non-inverting input of the first stage,
-because the pass device inverts once more. The amplifier's tail and folding
-sinks are fed from a replica of the pass device, so the block has a
-zero-current state, and nothing else biases the amplifier. The start-up
+Vref is the source of the pass follower, so the follower does not invert,
+and the R2/R3 junction goes to the inverting input of the first stage. The
+amplifier's tail and folding sinks are fed from a replica of the pass
+follower through a PMOS diode, so the block has a zero-current state, and
+nothing else biases the amplifier. The compensation capacitor, a MIM
+capacitor of 18 x 18 um (about 0.49 pF) from the pass gate to vss, makes the
+pass gate the dominant pole, and Vref, a source, keeps its own pole near
+gm/C_load above the crossover for any pin load (section 4.8). The start-up
 copies the Q1 current with nine npn13G2 units whose bases sit on the Q1
-node, and while that copy is below the current of a long PMOS, an NMOS pulls
-the pass gate low. Compensation is by current buffer, with a MIM capacitor
-of 21 x 21 um (about 0.66 pF) from Vref into the source of the output
-branch's NMOS cascode.
+node. While that copy is below the current of a long PMOS, an inverter
+turns on a current-limited pull-up that raises the pass gate.
 
 1.1 Ports
 ---------
@@ -47,17 +49,19 @@ The benches probe the nets below, and the layout will label them.
 net     meaning
 ======  ============================================================
 core    core node, top of R1, R3 and R5
-q1      Q1 collector and base, inverting input
+q1      Q1 collector and base, non-inverting input
 q2      Q2 collector and base
-r23     R2/R3 junction, non-inverting input
+r23     R2/R3 junction, inverting input
 pg      pass gate, amplifier output
 nb      NMOS bias from the pass replica
 pb      PMOS tail bias
 ncas    NMOS cascode bias
 pcas    PMOS cascode bias
+pr      drain of the pass replica, a PMOS diode (in the amplifier)
 x1      gate of the PMOS load (in the amplifier)
 ncs     lower ncas diode (in the amplifier)
-gpd     gate of the start-up pull-down (in the start-up)
+gpd     input of the start-up inverter (in the start-up)
+gpu     gate of the pull-up switch (in the start-up)
 sc, se  collector and emitter of the start-up sense (in the start-up)
 ======  ============================================================
 
@@ -78,7 +82,7 @@ R4      rppd 1 x 8 um       20         vref and core
 R5      rppd 1 x 8 um       105        core and vss
 ======  ==================  =========  =================================
 
-The amplifier uses sg13_hv MOS devices and MIM capacitors only. W is the
+The amplifier uses sg13_hv MOS devices and a MIM capacitor only. W is the
 total width over all fingers.
 
 ======  ====  =======  ======  ====  ==========================================
@@ -90,80 +94,85 @@ XMS1/2  nmos  12       32      1     folding sinks
 XMC1/2  nmos  4        2       1     NMOS cascodes
 XML1/2  pmos  40       8       4     cascoded load
 XMK1/2  pmos  4        2       1     load cascodes
-XMP     pmos  20       2       4     pass device
-XMR     pmos  2        2       1     pass replica, feeds nb
+XMP     nmos  40       1       8     pass follower, drain on vdd
+XMR     nmos  4        1       1     pass replica, drain on pr
+XMPR    pmos  2        8       1     pr diode
+XMPN    pmos  2        8       1     nb current from pr
 XMB     nmos  4        16      1     nb diode
 XMBP    nmos  4        16      1     pb current
 XMPB    pmos  2        8       1     pb diode
-XMBN    pmos  1        8       1     ncas current
+XMBN    pmos  1        8       1     ncas current from pr
 XMCN    nmos  1        20      1     upper ncas diode
 XMCN0   nmos  4        4       1     lower ncas diode
-XCN     cmim  20 x 20                ncas decoupling
 XMBK    nmos  2        16      1     pcas current
 XMKP    pmos  2        10      1     pcas diode
-XCC     cmim  21 x 21                compensation
+XCC     cmim  18 x 18                compensation, pass gate to vss
 ======  ====  =======  ======  ====  ==========================================
 
 The start-up is listed below.
 
-======  =======  =======  ======  ====  ======================================
-name    type     W (um)   L (um)  ng    role
-======  =======  =======  ======  ====  ======================================
-XQS     npn13G2  9 x Nx = 1             sense, base on q1
-XRE     rhigh    0.5      28            sense emitter degeneration
-XMSC    nmos     4        1       1     cascode above the sense collector
-XMTH    pmos     0.5      320     1     threshold current
-XMCL    nmos     20       0.5     2     clamp of the pull-down gate
-XMPD    nmos     0.5      8       1     pass-gate pull-down
-======  =======  =======  ======  ====  ======================================
+=========  =======  ==========  ======  ====  ================================================
+name       type     W (um)      L (um)  ng    role
+=========  =======  ==========  ======  ====  ================================================
+XQS        npn13G2  9 x Nx = 1                sense, base on q1
+XRE        rhigh    0.5         28            sense emitter degeneration
+XMSC       nmos     4           1       1     cascode above the sense collector, gate on core
+XMTH       pmos     0.5         320     1     threshold current, gate on Vref
+XMCL       nmos     20          0.5     2     clamp of gpd, gate on core
+XMDC1/2    nmos     1           1       1     two diodes that clamp gpd while the core is off
+XMIN       nmos     1           4       1     inverter, gpd to gpu
+XMIP       pmos     2           2       1     inverter load, gate on pb
+XMPU_1     pmos     0.5         10      1     pull-up switch at the pass gate, gate on gpu
+XMPU_2-12  pmos     0.5         10      1     eleven in series above the switch, gates on Vref
+=========  =======  ==========  ======  ====  ================================================
 
-Two choices differ from a first reading of the plan. The ncas bias is two
-stacked diodes, so the folding nodes sit near 1.1 V and the NMOS cascodes
-see at most about 2 V. With a single diode they saw 2.5 V at ff_bcs and
-125 C, avalanche current in the output cascode loaded the pass gate, and
-the supply rejection fell to 53 dB there. The capacitor on ncas keeps that
-high-impedance node quiet. Without it a start-up transient oscillated near
-25 kHz at tt. The input pair, sinks and loads are sized for the offset of
-section 4.3. The compensation capacitor is sized in section 4.4. A bleed
-device that kept nb alive with the pass device off was removed, because
-with it the amplifier biased itself from the zero state and started the
-block without the start-up (section 4.5). After an overshoot that turns the
-pass device off, the start-up sees the Q1 current fall and pulls the pass
-gate low again.
+Some choices differ from a first reading of the plan. The ncas bias is two
+stacked diodes fed from pr, so the folding nodes sit near 1 V and the NMOS
+cascodes see at most about 2 V. With a single diode they saw 2.5 V at
+ff_bcs and 125 C in an early revision, avalanche current in the output
+cascode loaded the pass gate, and the supply rejection fell to 53 dB there.
+Fed from pb with a 0.6 pF capacitor, as in the current-buffer revision
+(the PMOS pass device that the follower replaced), ncas rose
+2 us late at power-up, the cascodes stayed off and nothing held the pass
+gate down. The input pair, sinks and loads are sized for the offset of
+section 4.3 and are those of the current-buffer revision. No bleed device feeds the
+bias: with one, the amplifier biased itself from the zero state and started
+the block without the start-up (section 4.5). The pull-up chain's gates sit
+on Vref, so that its current falls as Vref rises and each of its devices
+sees at most VDD - Vref across gate and source at the operating point, and
+its inner nodes sit at VDD through the chain while the switch is off
+(section 4.8).
 
 3 Operating point
 =================
 
 The operating point below is at tt, 27 C and 3.3 V with the bench load,
-from an ngspice operating point of the committed cells.
+from an ngspice operating point of the committed cells (the dc bench's deck
+of the sign-off run of section 4.1, with the device currents printed).
 
 ==============================  ==========
 quantity                        value
 ==============================  ==========
-Vref                            1.2410 V
-core node                       0.8369 V
+Vref                            1.2411 V
+core node                       0.8370 V
 Q1 node and R2/R3 junction      0.5984 V
 Q2 node                         0.5434 V
-pass gate                       2.385 V
-pass current                    10.7 uA
-Q1 branch current               2.88 uA
-tail current                    2.18 uA
-sink current (each)             1.75 uA
-replica current                 1.11 uA
-start-up draw                   0.27 uA
-pull-down current               0.02 pA
-supply current                  17.8 uA
+pass gate                       2.167 V
+pass current                    9.92 uA
+replica current                 0.83 uA
+Q1 branch current               2.91 uA
+tail current                    1.63 uA
+sink current (each)             1.31 uA
+start-up sense current          0.276 uA
+threshold current (XMTH)        0.044 uA
+pull-up current                 0.6 fA
+supply current                  16.1 uA
 ==============================  ==========
 
-The start-up draw is the sense copy of the Q1 current, set by the emitter
-resistor, and it exceeds the threshold current (0.090 uA) by 3.0 times. The
-sense has one unit for every four Q1 units, nine in all, so that the copy
-stays the same fraction of the Q1 current as in the first revision. A
-scratch check of the copy against the threshold with the pull-down gate
-held at 1 V gave 1.70 times at ff_bcs and -40 C for these counts (1.8 with
-four Q1 units), and the pull-down carried at most 0.02 nA at the operating
-point over the 15 corner and temperature cases. That check ran with the
-amplifier of the first revision and is not committed.
+The sense current is the start-up's copy of the Q1 current, set by the
+emitter resistor, and it exceeds the threshold current by 6.2 times, so the
+inverter input gpd sits at 0.30 V and the pull-up switch is off. The sense
+has one unit for every four Q1 units, nine in all.
 
 4 Figures
 =========
@@ -172,26 +181,30 @@ amplifier of the first revision and is not committed.
 -----------
 
 The figures below come from the sign-off run of this revision
-(``signoff run signoff/bandgap.toml``, 2026-12-25), on the schematic. Vref
-and tc are at 27 C. The other columns are the least or greatest of -40, 27
-and 125 C at each corner.
+(``signoff run signoff/bandgap.toml``, 2026-12-26, on a copy of the
+project with these cells), on the schematic. Vref and tc are at 27 C. The
+other columns are the least or greatest of -40, 27 and 125 C at each
+corner.
 
-========  ====  ========  ==========  ========  =========  =======  =========  ========
-corner    VDD   Vref (V)  tc (ppm/K)  Idd (uA)  PSRR (dB)  PM (deg)  settle (us) Q1 (uA)
-========  ====  ========  ==========  ========  =========  =======  =========  ========
-tt        3.3   1.2410    7.45        20.3      74.6       64.3     6.48       2.23
-ss_wcs    3.0   1.2474    18.36       18.6      70.1       58.3     6.46       2.03
-ff_bcs    3.6   1.2369    13.34       22.3      78.2       71.7     6.01       2.46
-sf        3.3   1.2409    8.02        20.2      73.4       64.5     6.48       2.23
-fs        3.3   1.2410    6.92        20.3      75.9       64.2     5.85       2.23
-========  ====  ========  ==========  ========  =========  =======  =========  ========
+========  ====  ========  ==========  ========  =========  ========  ===========  ========
+corner    VDD   Vref (V)  tc (ppm/K)  Idd (uA)  PSRR (dB)  PM (deg)  settle (us)  Q1 (uA)
+========  ====  ========  ==========  ========  =========  ========  ===========  ========
+tt        3.3   1.2411    6.25        18.7      67.3       84.0      8.73         2.23
+ss_wcs    3.0   1.2476    23.64       17.1      66.2       83.9      11.11        2.03
+ff_bcs    3.6   1.2370    12.10       20.6      65.4       84.0      7.30         2.46
+sf        3.3   1.2411    6.22        18.7      67.3       83.9      8.39         2.23
+fs        3.3   1.2411    6.28        18.7      67.4       84.0      9.10         2.23
+========  ====  ========  ==========  ========  =========  ========  ===========  ========
 
 Idd and settle are the greatest of the three temperatures, and PSRR, PM
 and the Q1 current (icore_min_ua) the least. Every binding row is met on
 the schematic at every corner and temperature: Vref within 1.18 to 1.30 V,
 tc at most 50 ppm/K, Idd at most 40 uA, PSRR at least 60 dB, phase margin at
-least 45 degrees, settling within 20 us and at least 1 uA of Q1 current
-20 us after both starts.
+least 45 degrees with 0.1 to 10 pF on Vref, settling within 20 us, at
+least 1 uA of Q1 current from 20 us to the end of both starts, Vref within
+1.18 to 1.30 V at the end of both starts and at most 1.5 V throughout them.
+The current-buffer revision had more supply rejection (70.1 to 80.7 dB)
+and less margin at 10 pF (58.3 to 72.2 degrees).
 
 4.2 Mismatch and the tempco attempts
 ------------------------------------
@@ -202,8 +215,8 @@ are summarized below.
 =====================  =========  =========  =========  ===================
 figure                 least      greatest   sigma      outside the limit
 =====================  =========  =========  =========  ===================
-Vref at 27 C (V)       1.2265     1.2528     0.0078     0 of 40
-tc (ppm/K)             7.08       37.27                 0 of 40 above 50
+Vref at 27 C (V)       1.2192     1.2578     0.0085     0 of 40
+tc (ppm/K)             6.11       36.75                 0 of 40 above 50
 =====================  =========  =========  =========  ===================
 
 vref_mc and tc_box_mc are met. npn13G2 saturation-current mismatch tilts
@@ -245,67 +258,66 @@ proportional to absolute temperature.
 4.3 Amplifier offset
 --------------------
 
-The amplifier alone, as a follower at a common mode of 0.66 V with the pass
-current of the core, has an input offset sigma of 0.545 mV over 40
-mismatch samples at tt and 27 C, against a budget of 0.7 mV (test
-amp-offset in tests/bandgap_amp.test, bench/bandgap/amp_offset.sp). The
-amplifier has a zero-current state of its own, so the offset bench starts
-its operating point from the regulating point of the bandgap with a
-.nodeset. With sinks of 6 x 16 um, loads of 20 x 4 um and a pair of
-40 x 5 um, an earlier run gave 1.02 mV over 39 samples, and the 40th settled
-57 mV off, so the devices were enlarged.
+The amplifier alone, as a follower at a common mode of 0.66 V with Vref fed
+back to the inverting input and a load that draws the pass and replica
+current of the core (10.7 uA), has an input offset sigma of 0.550 mV over
+40 mismatch samples at tt and 27 C, against a budget of 0.7 mV (test
+amp-offset in tests/bandgap_amp.test, bench/bandgap/amp_offset.sp, run on
+2026-12-26). The amplifier has a zero-current state of its own, so the
+offset bench starts its operating point from the regulating point of the
+bandgap with a .nodeset. The current-buffer revision, with the PMOS pass device and
+the same input pair, sinks and loads, gave 0.545 mV. With sinks of
+6 x 16 um, loads of 20 x 4 um and a pair of 40 x 5 um, an earlier run gave
+1.02 mV over 39 samples, and the 40th settled 57 mV off, so the devices
+were enlarged.
 
 4.4 Loop gain
 -------------
 
 The loop bench (bench/bandgap/loop.tcl) cuts the netlist at the pass gate.
-It moves the gates of the pass device and of its replica onto a new net,
+It moves the gates of the pass follower and of its replica onto a new net,
 which it finds by the terminal nets pg and vref, and places a probe between
 that net and the amplifier output. The loop gain is combined from a
 voltage and a current injection on one operating point, T = (Tv Ti - 1) /
-(Tv + Ti + 2), and its phase is unwrapped from 10 mHz. The margins from
-the sign-off run are listed below.
+(Tv + Ti + 2), and its phase is unwrapped from 10 mHz. Its operating point
+is solved at reltol=1e-3 (section 5). The margins from the sign-off run of
+section 4.1, with the bench's 10 pF, are listed below.
 
 ========  ==================  ====================  ====================
-corner    PM (deg)            crossover (MHz)       T at 1 kHz (dB)
+corner    PM (deg)            crossover (kHz)       T at 1 kHz (dB)
           -40 / 27 / 125 C    -40 / 27 / 125 C      -40 / 27 / 125 C
 ========  ==================  ====================  ====================
-tt        64.3 / 64.7 / 64.4  3.49 / 3.22 / 2.87    79.4 / 77.9 / 76.1
-ss_wcs    58.3 / 58.7 / 58.4  3.41 / 3.15 / 2.81    79.1 / 77.6 / 75.8
-ff_bcs    71.8 / 72.2 / 71.7  3.53 / 3.26 / 2.91    79.6 / 78.2 / 76.3
-sf        64.5 / 64.9 / 64.5  3.46 / 3.20 / 2.85    79.4 / 77.9 / 76.1
-fs        64.2 / 64.7 / 64.3  3.52 / 3.25 / 2.89    79.4 / 77.9 / 76.1
+tt        84.0 / 85.0 / 85.7  284 / 261 / 237       49.7 / 49.0 / 48.1
+ss_wcs    83.9 / 84.8 / 85.5  238 / 219 / 198       48.1 / 47.4 / 46.5
+ff_bcs    84.0 / 85.1 / 85.9  342 / 315 / 286       51.4 / 50.6 / 49.7
+sf        83.9 / 84.9 / 85.7  287 / 263 / 238       49.8 / 49.1 / 48.2
+fs        84.0 / 85.0 / 85.8  281 / 259 / 235       49.6 / 48.9 / 48.0
 ========  ==================  ====================  ====================
 
-The crossover is set by the local loop through the compensation capacitor,
-the output cascode and the pass gate, roughly at gm_pass Cc / (2π C_pg
-C_vref), and not by the input pair. Because the pass device carries only
-about 11 uA into the 10 pF load, the output pole sits near 80 kHz, and the
-loop gain of the main loop dips to a plateau between 1 and 3 MHz with its
-phase recovering there. With the 32 um capacitor of the first revision the
-margin was 29 to 38 degrees at every case. The capacitor was swept at every
-corner and temperature (``signoff sim signoff/bandgap.toml loop`` on copies
-with the size changed, with the bleed of the first revision still in place)
-and gave the least margins below.
+The compensation capacitor makes the pass gate the dominant pole, and the
+crossover is near gm1 β / (2π C_pg), where β is the share of Vref that
+reaches the amplifier inputs. Vref is the follower's source, so its pole
+sits near gm_pass / (2π C_load). By hand, the 9.9 uA pass current in weak
+inversion gives gm_pass near 0.3 mS and puts that pole near 5 MHz with
+10 pF and higher with less, well above the crossover for any pin load of
+the row. The margin is
+nearly that of one pole. With the capacitor deleted, the crossover rises
+into the Vref pole and the margin falls to 21.3 to 35.4 degrees (section 6).
 
-===============  ======  ======  ======  ======  ======  ======  ======
-Cc side (um)     16      18      19      20      21      22.6    26
-===============  ======  ======  ======  ======  ======  ======  ======
-least PM (deg)   -10.3   25.0    50.8    66.2    60.7    53.4    41.8
-===============  ======  ======  ======  ======  ======  ======  ======
+The operating point's tolerance was compared once on the decks of the
+sign-off run of the attempt of section 4.8, which differ from these only in
+the tolerance: at tt and 27 C with 10 pF and at ff_bcs and 125 C with
+0.1 pF, reltol=1e-3 and reltol=1e-5 gave the same margins to 0.001 degrees
+(84.960 and 79.074). At ss_wcs and -40 C with 1 pF, where 1e-5 converged
+only through the solver's transient fallback, 1e-5 gave 83.58 degrees and
+1e-3 gave 81.10 degrees.
 
-Above 20 um the margin falls as the crossover rises into the high-frequency
-poles. Below 20 um the plateau drops under 0 dB at ff_bcs, and the
-crossover jumps down to about 1 MHz, where the phase is still low. 21 um
-was taken, about 20 % of area above that edge. The margin was compared
-once with a second simulation at tt and 27 C, an L-C break at the pass gate
-(1e12 H for the bias, 1 F coupling an AC source) with copies of the pass
-and replica gates loading the amplifier output, voltage injection only. It
-gave 64.2 degrees at 3.23 MHz against 64.7 degrees at 3.22 MHz from the
-bench, and 79.0 dB against 77.9 dB at 1 kHz. The L-C deck was run in a
-scratch folder and is not committed. Without the copies of the gate loads,
-the same break read 7.9 degrees at 27.8 MHz on the first revision, so a
-voltage-only break at this node must carry them.
+The probe was compared once with a second simulation on the current-buffer
+revision: an L-C break at the pass gate with copies of the pass and replica
+gates loading the amplifier output gave 64.2 degrees at 3.23 MHz against
+64.7 degrees at 3.22 MHz from the bench, at tt and 27 C. That comparison
+and that revision's capacitor sweep have not been repeated on the pass
+follower.
 
 4.5 Start-up
 ------------
@@ -314,36 +326,36 @@ The startup bench (bench/bandgap/startup.sp) runs two transients in one
 deck. The first ramps the supply from 0 to VDD in 1 us and gives the
 settling time after the end of the ramp, within 1 % of Vref at 60 us. The
 second starts from a forced zero state with the supply at VDD, every PMOS
-gate and the pass gate held at VDD and every NMOS gate, the core, the Q1
-node and the R2/R3 junction at VSS by .ic without uic. The Q1 branch
-current is taken as its least value from 20 us to the end of each run,
-from the voltage across R1 and one
-rppd unit of the bench held at the middle of the chain. Against a 0 V
-source inside a copy of the cell it agreed within 13 ppm at tt and 27 C,
-on the revision with 33 R1 units.
+gate held at VDD and every NMOS gate, the pass gate, the core, the Q1
+node, the Q2 node and the R2/R3 junction at VSS by .ic without uic. The Q1
+branch current is taken as its least value from 20 us to the end of each
+run, from the voltage across R1 and one rppd unit of the bench held at the
+middle of the chain. Against a 0 V source inside a copy of the cell it
+agreed within 13 ppm at tt and 27 C, on the revision with 33 R1 units.
 
-The sign-off run gives the figures below (least or greatest of -40, 27 and
-125 C).
+While the core is off, XMTH pulls gpd up to the two clamp diodes, the
+inverter turns the pull-up switch on, and the chain raises the pass gate
+at a few tenths of a volt per microsecond. Once the sense copy of the Q1
+current exceeds XMTH's current, gpd falls, the switch turns off and the
+amplifier takes the pass gate. The sign-off run of section 4.1 gives the
+figures below (least or greatest of -40, 27 and 125 C).
 
 ========  ==============  =====================  ==================
 corner    settle (us)     Q1 current (uA)        sense VCE peak (V)
 ========  ==============  =====================  ==================
-tt        4.77 to 6.48    2.23 to 3.82           0.975
-ss_wcs    4.61 to 6.46    2.03 to 3.48           0.833
-ff_bcs    4.96 to 6.01    2.46 to 4.23           1.119
-sf        4.76 to 6.48    2.23 to 3.82           0.960
-fs        4.77 to 5.85    2.23 to 3.82           0.992
+tt        6.38 to 8.73    2.23 to 3.83           0.343
+ss_wcs    8.72 to 11.11   2.03 to 3.15           0.338
+ff_bcs    4.94 to 7.30    2.46 to 4.24           0.350
+sf        6.02 to 8.39    2.23 to 3.83           0.343
+fs        6.92 to 9.10    2.23 to 3.82           0.343
 ========  ==============  =====================  ==================
 
-The start-up sense npn13G2 peaks at 1.12 V of VCE (ff_bcs, 125 C), within
-its 1.6 V rating. Vref overshoots to 3.26 V, close to VDD, for about 1 us in
-both starts at tt and 27 C, because the pull-down takes the pass gate to
-ground until the core is up. The row startup_peak limits this to 1.5 V,
-and section 4.8 gives the figures of this revision against it.
+The start-up sense npn13G2 peaks at 0.350 V of VCE, within its 1.6 V
+rating. Vref and the supply current in both starts are in section 4.8.
 
-With the start-up pull-down opened (fault startup_open), the lesser Q1
-current 20 us after the two starts stayed between -1.5 and -0.1 nA at every
-corner and temperature (section 6). The first revision kept a bleed
+With the start-up pull-up opened (fault startup_open), the least Q1
+current from 20 us to the end of the two starts stayed between -0.58 and -0.04 nA at
+every corner and temperature (section 6). An earlier revision kept a bleed
 device on nb, and with it the block started from the forced zero state
 without the start-up at -40 and 27 C (2.88 uA at tt and 27 C), so the bleed
 was removed.
@@ -361,123 +373,144 @@ nets held. Counting as C_gate only the capacitance from the pass gate to
 ground and to Vref (13 fF, mostly the output cascode's drain), the formula
 gave 82.4 dB. Counting the whole gate capacitance of the pass device and
 its replica (137 fF), most of which sits against VDD, it gave 68.1 dB. The
-psrr bench gave 76.7 dB, between the two.
+psrr bench gave 76.7 dB, between the two. On the pass follower the supply
+reaches Vref through other paths (the follower's drain among them), and
+the comparison has not been made for it.
 
 4.7 Crossings
 -------------
 
-The crossings of the plan were run once outside CI on this revision with
-the configuration design/crossings/bandgap.toml, which adds the corners
-below to the sign-off configuration (``signoff sim
-design/crossings/bandgap.toml dc|tempco|startup --corner C --samples 0``).
-Vref is at the corner's temperature, and the other columns are the worst of
--40, 27 and 125 C. The startup bench sets its own temperatures, so
-slow_cold runs it at 3.0 V with the slow models over the same three
-temperatures as ss_wcs.
+The crossings of the plan were run outside CI on this revision with the
+configuration design/crossings/bandgap.toml, which adds the corners below
+to the sign-off configuration (``signoff sim design/crossings/bandgap.toml
+dc|tempco|startup --corner C --samples 0`` and ``signoff sim
+design/crossings/bandgap.toml loop --corner C --at
+cload=0.1p,1p,3p,10p``, 2026-12-26, on a copy of the project). Vref is at
+the corner's temperature. The other columns are the worst of -40, 27 and
+125 C and, for the margin, of the four loads. The startup and loop benches
+run at the three temperatures of their rows, so slow_cold runs them at
+3.0 V with the slow models over the same three temperatures as ss_wcs.
 
-============  =======  ====  =====  ======  ========  ==========  ======  =========  ========
-corner        process  res   hbt    VDD     T (C)     Vref (V)    tc      settle     Q1 (uA)
-                                                                  (ppm/K) (us)
-============  =======  ====  =====  ======  ========  ==========  ======  =========  ========
-slow_cold     ss       wcs   wcs    3.0     -40       1.2448      18.36   6.46       2.03
-fast_hot_low  ff       bcs   bcs    3.0     125       1.2348      13.47   6.19       2.46
-sf_rbcs_hwcs  sf       bcs   wcs    3.3     27        1.2536      34.90   6.22       2.46
-sf_rwcs_hbcs  sf       wcs   bcs    3.3     27        1.2308      28.54   6.20       2.03
-fs_rbcs_hwcs  fs       bcs   wcs    3.3     27        1.2537      36.86   6.26       2.46
-fs_rwcs_hbcs  fs       wcs   bcs    3.3     27        1.2309      27.23   6.23       2.03
-============  =======  ====  =====  ======  ========  ==========  ======  =========  ========
+============  =======  ====  =====  ====  =====  ========  =======  =======  =======  ===========  ========  ========
+corner        process  res   hbt    VDD   T (C)  Vref (V)  tc       settle   Q1 (uA)  end (V)      peak (V)  PM (deg)
+                                                           (ppm/K)  (us)
+============  =======  ====  =====  ====  =====  ========  =======  =======  =======  ===========  ========  ========
+slow_cold     ss       wcs   wcs    3.0   -40    1.2448    23.64    11.11    2.03     1.245-1.250  1.251     80.8
+fast_hot_low  ff       bcs   bcs    3.0   125    1.2351    12.28    8.65     2.46     1.235-1.237  1.240     77.5
+sf_rbcs_hwcs  sf       bcs   wcs    3.3   27     1.2537    38.80    7.83     2.46     1.250-1.258  1.260     77.7
+sf_rwcs_hbcs  sf       wcs   bcs    3.3   27     1.2309    25.88    8.98     2.03     1.227-1.232  1.267     80.4
+fs_rbcs_hwcs  fs       bcs   wcs    3.3   27     1.2537    39.03    8.49     2.46     1.250-1.258  1.260     78.0
+fs_rwcs_hbcs  fs       wcs   bcs    3.3   27     1.2309    25.70    9.74     2.03     1.227-1.232  1.240     80.7
+============  =======  ====  =====  ====  =====  ========  =======  =======  =======  ===========  ========  ========
 
-The capacitor corner follows the resistor corner in each crossing. Every
-row that these benches measure is met at every crossing, with Idd from 14.8
-to 22.4 uA, so no corner was added to the sign-off configuration. The
-highest tc, 36.9 ppm/K, is at bcs resistors against wcs bipolars, as the
-plan expected. The start-up was also run with an adverse amplifier offset
-of three sigma (+1.62 and -1.62 mV in series with the non-inverting input,
-in scratch copies not committed) at ss_wcs, ff_bcs, slow_cold and
-fast_hot_low. The block started in every case, with at least 1.93 uA of Q1
-current 20 us after both starts and settling within 6.6 us.
+The capacitor corner follows the resistor corner in each crossing. The end
+column gives the range of Vref at the end of both starts. Every row that these benches measure is met at every crossing,
+with Idd from 13.2 to 20.7 uA, so no corner was added to the sign-off
+configuration. The highest tc, 39.0 ppm/K, is at bcs resistors against wcs
+bipolars, as the plan expected. On the current-buffer revision the start-up
+was also run with an adverse amplifier offset of three sigma (+1.62 and
+-1.62 mV in series with the non-inverting input, in scratch copies not
+committed) at ss_wcs, ff_bcs, slow_cold and fast_hot_low, and started in
+every case with at least 1.93 uA of Q1 current; that run has not been
+repeated on the pass follower.
 
 4.8 Pin load and start-up peak
 ------------------------------
 
 The loop bench takes the load capacitance on Vref from the sign-off's
 cload (SIGNOFF_CLOAD), with 10 pF when none is given, so the row
-phase_margin_load runs at 0.1, 1, 3 and 10 pF. This revision meets
-neither phase_margin_load nor startup_peak, and both stay on the open
-list. The margins below come from ``signoff sim signoff/bandgap.toml loop
---at cload=...`` at tt and ss_wcs (2026-12-26), as the least of -40, 27
-and 125 C.
+phase_margin_load runs at 0.1, 1, 3 and 10 pF. The current-buffer revision
+met neither phase_margin_load nor startup_peak: with 1 pF its margin fell
+to 28.5 degrees (ss_wcs, -40 C), and Vref peaked at 3.565 V (ff_bcs,
+-40 C) with up to 972 uA from the supply, because its pull-down took the
+PMOS pass gate to ground until the core was up. The pass follower meets
+both. The margins below, in degrees, are the least of -40, 27 and 125 C,
+from the sign-off run of section 4.1 for 0.1 to 10 pF and from ``signoff
+sim signoff/bandgap.toml loop --corner tt|ss_wcs|ff_bcs --at
+cload=15p,20p``
+(2026-12-26) for 15 and 20 pF.
 
 =========  ==========  ==========  ==========  ==========  ==========  ==========
 corner     0.1 pF      1 pF        3 pF        10 pF       15 pF       20 pF
 =========  ==========  ==========  ==========  ==========  ==========  ==========
-tt         41.6        30.2        37.3        64.3        71.5        -247.0
-ss_wcs     40.3        28.5        34.6        58.3        74.7        -1.2
+tt         79.3        79.8        80.8        84.0        85.9        87.7
+ss_wcs     80.8        81.1        81.8        83.9        85.2        86.3
+ff_bcs     77.5        78.2        79.6        84.0        86.9        89.4
 =========  ==========  ==========  ==========  ==========  ==========  ==========
 
-The figures are in degrees. The current-buffer loop crosses over at
-gm_pass Cc / (2π C_pg C_vref), so a smaller pin load moves the crossover
-from 3.2 MHz (10 pF) to 11.5 MHz (1 pF) and into the amplifier's
-high-frequency poles. A larger load lets the main loop's gain fall through
-0 dB near 0.5 MHz, below the plateau of section 4.4, where its phase is
-near -180 degrees. Of the loads run, only 10 and 15 pF keep 45 degrees.
+ff_bcs is the worst corner, with 77.5 degrees at 0.1 pF and -40 C, and the
+margin grows a little with the load at every corner. The current-buffer
+revision gave 41.6, 30.2, 37.3, 64.3, 71.5 and -247.0 degrees at tt for the
+same loads. The pass gate was made the dominant pole, rather than the pin
+load diluted by a capacitor inside the cell, because the current buffer's
+crossover follows the load (attempt 1 below), while a source follower
+keeps the Vref pole near gm_pass / (2π C_load), several times above a
+crossover that the pass gate's capacitor sets alone.
 
-The start-up bench now prints Vref at the end of each run (vref_end_v),
-its highest value in each run (vref_peak_v) and the peak supply current
+The start-up bench prints Vref at the end of each run (vref_end_v), its
+highest value in each run (vref_peak_v) and the peak supply current
 (idd_peak_ua), and icore_min_ua is the least Q1 current from 20 us to the
-end of each run. The sign-off run of this revision (``signoff run
-signoff/bandgap.toml``, 2026-12-26) gives the start-up figures below, as
-the least or greatest of -40, 27 and 125 C and of both runs.
+end of each run. The sign-off run of section 4.1 gives the start-up figures
+below, as the least or greatest of -40, 27 and 125 C and of both runs.
 
-========  ==============  =============  ==================
-corner    Vref end (V)    Vref peak (V)  supply peak (uA)
-========  ==============  =============  ==================
-tt        1.240 to 1.241  3.24 to 3.27   475 to 765
-ss_wcs    1.245 to 1.249  2.94 to 2.97   366 to 583
-ff_bcs    1.235 to 1.237  3.54 to 3.57   597 to 972
-sf        1.240 to 1.241  3.24 to 3.27   474 to 765
-fs        1.240 to 1.241  3.24 to 3.27   474 to 762
-========  ==============  =============  ==================
+========  ==============  ===============  ==================
+corner    Vref end (V)    Vref peak (V)    supply peak (uA)
+========  ==============  ===============  ==================
+tt        1.240 to 1.241  1.242 to 1.245   15 to 26
+ss_wcs    1.245 to 1.250  1.247 to 1.251   17 to 21
+ff_bcs    1.235 to 1.237  1.237 to 1.288   21 to 33
+sf        1.240 to 1.241  1.242 to 1.251   15 to 24
+fs        1.240 to 1.241  1.241 to 1.243   15 to 21
+========  ==============  ===============  ==================
 
-startup_level is met and startup_peak is not. The pull-down takes the pass
-gate to ground until the core is up, the replica then biases the amplifier
-to hold it there, and Vref follows the supply for about 1 us. The
-crossings of section 4.7 were run again with the new figures
-(``signoff sim design/crossings/bandgap.toml startup|loop``, 2026-12-26).
-Vref ended within 1.227 to 1.257 V at every crossing, so startup_level
-holds there as well, it peaked at 2.97 to 3.27 V with up to 769 uA from the
-supply, and the least phase_margin_load figure was 28.5 degrees (slow_cold,
-1 pF, -40 C), the same as at ss_wcs.
+The pull-up raises the pass gate at a rate set by its current and the
+compensation capacitor, so Vref comes up under the loop's control and the
+sense releases the pull-up near the final level. The crossings of section
+4.7 give the figures at the crossing corners.
 
-Two designs were tried for the two rows, and neither was taken.
+Three designs were tried for the two rows. The third is the committed
+revision.
 
 1. An output capacitor inside the cell: four cap_cmim of 60 x 60 um
-   (about 21.6 pF) from Vref to vss, with the compensation capacitor swept
-   from 21 to 54 um a side (``signoff sim`` of the loop bench on scratch
-   copies at tt, 0.1, 10 and 20 pF). At every size tried (21, 26, 30, 36,
-   44 and 54 um) the least margin was below zero, and no load kept more
-   than 53 degrees. The current buffer needs a load window of less
+   (about 21.6 pF) from Vref to vss, with the current buffer's capacitor
+   swept from 21 to 54 um a side (``signoff sim`` of the loop bench on
+   scratch copies at tt, 0.1, 10 and 20 pF). At every size tried (21, 26,
+   30, 36, 44 and 54 um) the least margin was below zero, and no load kept
+   more than 53 degrees. The current buffer needs a load window of less
    than 2:1, which a fixed inner capacitor cannot give across corners.
-2. An NMOS source follower as pass device, with the compensation capacitor
-   (18 x 18 um) from the pass gate to vss, so that the pass gate is the
-   dominant pole and Vref, a source, has its pole near gm/C_load. The
-   start-up pulls the pass gate up through a stack of twelve long PMOS,
-   released by the Q1 sense through a clamped node and an inverter. The
-   runs of its last steps on the schematic gave at least 77.3 degrees for
-   0.1 to 20 pF at every corner and temperature, Vref peaks of at most
-   1.46 V (ff_bcs, -40 C), vref_end_v within 1.235 to 1.250 V, supply
-   rejection of at least 65 dB and settling within 11.1 us. Its operating point failed to converge in
-   3 of 40 tempco mismatch samples, in the psrr bench at ss_wcs at -40
-   and 27 C (the solver's transient fallback then stopped at a singular
-   matrix in the npn13G2 instances). An earlier step of the same attempt,
-   with a second cascode on the input side, also failed under the
-   hbt_ratio_1to1 fault. With the threshold device's gate back on q1, or
-   with the bias chain of the first revision, the failing tempco sample
-   and the ss_wcs psrr run converged, but the first of these raised that
-   sample's tc to 50.8 ppm/K, and neither was run over the whole
-   specification, so the cause is not settled.
-   The attempt is kept as design/review/follower_attempt.patch, and its
-   runs were made in scratch copies that are not committed.
+2. An NMOS source follower as pass device, as committed, but with all
+   twelve gates of the pull-up chain on gpu. Its runs on the schematic gave
+   at least 77.3 degrees for 0.1 to 20 pF, Vref peaks of at most 1.46 V and
+   supply rejection of at least 65 dB, but its operating point failed to
+   converge in 3 of 40 tempco mismatch samples and in the psrr bench at
+   ss_wcs (-40 and 27 C). The cause was the chain: once the pull-up was
+   off, its eleven inner nodes were held by leakage alone, and at -40 C
+   Newton, gmin and source stepping all failed. With one pull-up device in
+   place of the chain, the failing cases converged.
+3. The committed revision. The chain's gates first went to vss with the
+   switch at VDD, so that the inner nodes followed the pass gate. Every
+   binding row then converged and was met, but the chain's gate
+   capacitance to vss compensated the pass gate by itself: with XCC
+   deleted the margin stayed at 72 to 112 degrees, so comp_cap_deleted
+   could not be caught, and under startup_open two supply-ramp runs
+   stopped with a time step too small. With the switch at the pass gate and the chain's
+   gates on Vref, the chain no longer loads the pass gate, every fault
+   entry is caught (section 6), and the highest Vref fell from 1.34 to
+   1.288 V. The loop bench's operating point then failed at ss_wcs and
+   -40 C with 3 and 10 pF (Newton, gmin and source stepping, then a
+   singular matrix in the solver's transient fallback), at reltol=1e-5
+   and 1e-4, with .nodeset values from the converged psrr deck, with the
+   npn13G2 dummies left out, and with other solver settings (trapezoidal
+   integration, KLU, a smaller gmin, a larger abstol or vntol, other pivot
+   tolerances, 50 to 1000 fixed source steps, a ramped transient
+   fallback), and with a device that holds the middle node of the clamp
+   diodes at vss once the block runs. The decks
+   converged at reltol=1e-3, which the loop bench now sets for its own
+   operating point (section 5).
+
+The runs of attempts 2 and 3 were made on scratch copies of the project
+(``signoff run signoff/bandgap.toml`` and ``signoff sim``, 2026-12-26) and
+are not committed.
 
 5 Simulation settings
 =====================
@@ -495,22 +528,36 @@ two branches, so itl2 is raised. The npn13G2 instances run with selft=0,
 because the model's self-heating network gives a NaN in ngspice 45. An
 extracted netlist will carry the PDK's default again.
 
+Transients use Gear integration (method=gear). With the trapezoidal rule the
+start-up transients of an earlier step of the pass follower (section 4.8,
+attempt 2) stopped at -40 C with a time step too small at a Q2 unit.
+Whether the committed revision still needs Gear was not tried.
+
+The loop bench writes reltol=1e-3 after the sign-off's options, for its
+operating point only (section 4.4). With the pass follower at ss_wcs and
+-40 C, Newton, gmin and source stepping all failed at reltol=1e-5 for 3 pF,
+10 pF and the bench's default load, and the solver's transient fallback
+then stopped at a singular matrix in the npn13G2 dummies; the same decks
+failed at 1e-4 and converged at 1e-3. Every other bench keeps 1e-5. The
+operating point of the other benches at ss_wcs and -40 C converges through
+source stepping after both gmin methods fail, so a later change (the
+extracted netlist in particular) may meet the same limit there.
+
 6 Faults
 ========
 
 The fault entries below apply a patch to a copy of the project, and each
-was caught in the sign-off run of this revision (``signoff run
-signoff/bandgap.toml``, 2026-12-25).
+was caught in the sign-off run of section 4.1.
 
 ==========================  ======================================  ============  =====================================
 fault                       patch                                   row           figure under the fault
 ==========================  ======================================  ============  =====================================
-r2_missized                 R2 of 11 units instead of 9             tc_box        296 to 329 ppm/K
+r2_missized                 R2 of 11 units instead of 9             tc_box        291.1 to 327.0 ppm/K
 r2_missized_vref            the same                                vref_27c      1.135 to 1.145 V
-hbt_ratio_1to1              36 Q2 units, as Q1, the rest dummies    vref_27c      0.763 to 0.807 V
-startup_open                pull-down drain on a net of its own     zero_state    -1.5 to -0.1 nA of Q1 current
-comp_cap_deleted            XCC removed                             phase_margin  -120.8 to -117.9 degrees
-comp_cap_deleted_settling   the same                                settling      59.0 us (Vref never settles)
+hbt_ratio_1to1              36 Q2 units, as Q1, the rest dummies    vref_27c      0.737 to 0.777 V
+startup_open                pull-up switch drain on its own net     zero_state    -0.58 to -0.04 nA of Q1 current
+comp_cap_deleted            XCC removed                             phase_margin  21.3 to 35.4 degrees
+comp_cap_deleted_settling   the same                                settling      4.8 to 59.0 us, above 20 at ff_bcs
 ==========================  ======================================  ============  =====================================
 
 Each figure is the range over the corners (and temperatures, where the
@@ -518,3 +565,10 @@ row has them). With Q1 of four units, equal counts left the core without a
 settled state at ss_wcs and the hbt_ratio_1to1 entry without a value there.
 With Q1 of 36 units every corner has an operating point, and the entry is
 caught at all five. The test fault-hbt-ratio applies the same patch at tt.
+
+Without the capacitor the follower's loop keeps 21 to 35 degrees, so Vref
+rings after the supply ramp but settles within 20 us at every corner but
+ff_bcs, where it was still leaving the 1 % band near 59 us at -40 and
+27 C. The settling entry thus rests on two of the fifteen cases, and the
+start-up peak (up to 2.73 V in the attempt's run of section 4.8) would
+catch the same patch at more of them.

@@ -50,11 +50,14 @@ built yet says so, and that part stays on the open list (signoff/pending).
      - high
      - Current-buffer compensation into the NMOS cascode source, or a
        capacitor from the pass gate to VDD as fallback.
-     - psrr bench at every corner and temperature, 70.1 to 80.7 dB on the
-       schematic (``signoff run signoff/bandgap.toml``, 2026-12-25). The
-       plan's PSRR formula was compared on the first revision (section 4.6
-       of the bandgap datasheet).
-     - current buffer built and met on the schematic; layout not built yet
+     - psrr bench at every corner and temperature, 65.4 to 68.0 dB on the
+       schematic of the pass follower (``signoff run signoff/bandgap.toml``,
+       2026-12-26); the current buffer of the previous revision gave 70.1 to
+       80.7 dB (2026-12-25). The plan's PSRR formula was compared on the
+       first revision (section 4.6 of the bandgap datasheet).
+     - The current buffer was built first. The pass follower that took its
+       place has no capacitor to Vref: its compensation capacitor goes from
+       the pass gate to vss. Met on the schematic; layout not built yet
    * - 4
      - A start-up that senses the core voltage leaves a stable state at
        -40 C with the core at 0.52 V under a -0.1 mV amplifier offset.
@@ -63,9 +66,10 @@ built yet says so, and that part stays on the open list (signoff/pending).
        above one third of nominal.
      - The dc operating point lands in the regulating state at every corner
        and temperature with no .nodeset or .ic. The startup bench gives at
-       least 2.03 uA of Q1 current 20 us after both starts at every corner
-       and temperature (``signoff run signoff/bandgap.toml``, 2026-12-25),
-       and at least 1.93 uA with three-sigma adverse offsets at the slow,
+       least 2.03 uA of Q1 current from 20 us to the end of both starts
+       at every corner and temperature (``signoff run
+       signoff/bandgap.toml``, 2026-12-26). On the current-buffer revision the start
+       gave at least 1.93 uA with three-sigma adverse offsets at the slow,
        fast and crossing corners (section 4.7 of the bandgap datasheet).
      - met on the schematic
    * - 5
@@ -75,8 +79,8 @@ built yet says so, and that part stays on the open list (signoff/pending).
      - The startup bench adds a forced zero state (.ic without uic on the
        pass gate, bias nets and core), with those nets labelled.
      - the startup_open fault entry, caught by zero_state (``signoff run
-       signoff/bandgap.toml``, 2026-12-25). With the pull-down opened the
-       Q1 current stays between -1.5 and -0.1 nA 20 us after both starts at
+       signoff/bandgap.toml``, 2026-12-26). With the pull-up opened the
+       Q1 current stays between -0.58 and -0.04 nA from 20 us to the end of both starts at
        every corner and temperature (section 6 of the bandgap datasheet). The bleed device
        on nb started the block by itself and was removed for this.
      - met on the schematic
@@ -135,9 +139,11 @@ built yet says so, and that part stays on the open list (signoff/pending).
      - Following the plan's input naming at the first stage makes the loop
        positive, because the PMOS pass device inverts once more.
      - low
-     - The R3/R2 side goes to the non-inverting input of the first stage.
+     - With the PMOS pass device of the previous revision the R3/R2 side went
+       to the non-inverting input of the first stage. The pass follower
+       does not invert, so it now goes to the inverting input.
      - tests loop-sign and loop-sign-swapped open the loop at the amplifier
-       output and show that a higher core node turns the pass device off,
+       output and show that a higher core node pulls the pass gate down,
        and the reverse with the inputs swapped (tests/bandgap_amp.test).
      - met
    * - 12
@@ -221,14 +227,14 @@ here and in the reason of its open item.
        replica.
      - In the fallback, the start-up also feeds the amplifier's bias
        mirror and releases it only once the pass replica carries the bias.
-     - The fallback is not used, because the amplifier compensates by
-       current buffer. The bleed device that kept nb alive was removed,
-       because it started the block without the start-up. An overshoot that
-       turns the pass device off is caught by the start-up, which senses
-       the Q1 current and pulls the pass gate low. The startup bench meets
-       zero_state at every corner and temperature (``signoff run
-       signoff/bandgap.toml``, 2026-12-25). No bench forces such an
-       overshoot on its own.
+     - The fallback is not used. The pass follower's capacitor goes from
+       the pass gate to vss. The bleed device that kept nb alive was
+       removed, because it started the block without the start-up. A pass
+       gate left low is raised again by the start-up, which senses the Q1
+       current and turns its pull-up on. The startup bench meets zero_state
+       at every corner and temperature (``signoff run
+       signoff/bandgap.toml``, 2026-12-26). No bench forces such a state
+       on its own after the start.
    * - 3
      - The start-up sense npn13G2 can see about twice its
        collector-emitter rating, and no bench checks device voltages.
@@ -284,11 +290,11 @@ form of the first review.
      - A forced zero state with the NMOS gates at VDD starts the block by
        itself, so startup_open is not caught.
      - high
-     - Every gate net is held at its own off rail: PMOS gates and the pass
-       gate at VDD, NMOS gates, the core, the Q1 node and the R2/R3 node
-       at VSS.
+     - Every gate net is held at its own off rail: PMOS gates at VDD, NMOS
+       gates, the core, the Q1 node and the R2/R3 node at VSS. The pass
+       gate, an NMOS gate since the pass follower, is held at VSS.
      - the startup_open fault entry, caught, and the forced run with the
-       start-up open, -1.5 to -0.1 nA (section 6 of the bandgap datasheet).
+       start-up open, -0.58 to -0.04 nA (section 6 of the bandgap datasheet).
      - met on the schematic
    * - 16
      - The 30 pF fallback capacitor misses 45 degrees at ss_wcs and -40 C.
@@ -296,8 +302,10 @@ form of the first review.
      - Size the fallback for a crossover at most half the Vref pole; the
        current buffer stays the first choice.
      - the loop bench at every corner and temperature, 58.3 to 72.2
-       degrees with the current buffer.
-     - current buffer met on the schematic, fallback not used
+       degrees with the current buffer, and 83.9 to 85.9 degrees with the pass
+       follower that took its place (``signoff run signoff/bandgap.toml``,
+       2026-12-26).
+     - met on the schematic, fallback not used
    * - 17
      - A lower-offset amplifier does not help tc_box_mc, because npn
        mismatch tilts Vref(T) and amplifier offset only shifts it.
@@ -349,20 +357,24 @@ architecture, Review of the bandgap schematic). They are listed below.
        31.1 degrees at tt and 28.5 degrees at ss_wcs and -40 C.
      - high
      - The loop bench takes the pin load from cload, and the locked row
-       phase_margin_load holds the margin at 0.1, 1, 3 and 10 pF.
+       phase_margin_load holds the margin at 0.1, 1, 3 and 10 pF. The pass
+       device became an NMOS follower whose gate is the dominant pole
+       (bandgap datasheet, section 4.8).
      - the tests cload-1p, cload-10p, cload-apart, cload-empty, cload-word
        and cload-negative, and phase_margin_load in ``signoff run
-       signoff/bandgap.toml`` (2026-12-26), least 28.5 degrees (ss_wcs, 1 pF, -40 C).
-       Two redesigns are recorded in section 4.8 of the bandgap datasheet.
-     - open, on the pending list
+       signoff/bandgap.toml`` (2026-12-26), least 77.5 degrees
+       (ff_bcs, 0.1 pF, -40 C).
+     - met on the schematic
    * - 21
      - Vref overshoots to the supply at power-up, 3.26 V at tt and 27 C.
      - high
      - The startup bench prints vref_peak_v for both runs, held by the
-       locked row startup_peak to at most 1.5 V.
+       locked row startup_peak to at most 1.5 V. The start-up raises the
+       pass gate of the follower through a current-limited pull-up instead
+       of pulling a PMOS gate to ground.
      - the tests peak-ramp, peak-forced and peak-limits, and startup_peak
-       in the same sign-off run, greatest 3.565 V (ff_bcs, -40 C).
-     - open, on the pending list
+       in the same sign-off run, greatest 1.288 V (ff_bcs, -40 C).
+     - met on the schematic
    * - 22
      - A start-up into a wrong level passes settling, and the core current
        is sampled at one instant.
@@ -373,5 +385,5 @@ architecture, Review of the bandgap schematic). They are listed below.
      - the tests level-low (a Vref that steps to 0.6 V by 5 us settles but
        fails startup_level), level-inside and core-drop (2 uA that drops
        to zero from 25 to 45 us gives 0), and startup_level in the same
-       sign-off run, 1.2349 to 1.2486 V.
+       sign-off run, 1.2352 to 1.2497 V.
      - met on the schematic

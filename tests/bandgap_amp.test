@@ -40,16 +40,16 @@ proc kit_header {seed} {
 
 # pass gate with the core forced to 1.20 V and to 1.28 V, loop opened at
 # the amplifier output; swap exchanges the amplifier inputs. The amplifier
-# is biased from the pass replica, so with the pass device off it would
+# is biased from the pass replica, so with the pass follower off it would
 # have no bias at all. The opened copy feeds nb 0.3 uA to keep it live.
 proc loop_sign {name swap} {
     global root folder
     set core [read_text [file join $root cells bandgap.spice]]
-    set line {XAMP    vdd   vss   r23   q1    vref  pg }
+    set line {XAMP    vdd   vss   q1    r23   vref  pg }
     if {[string first $line $core] < 0} {
         error "cells/bandgap.spice: no amplifier line to open"
     }
-    set inputs [expr {$swap ? "q1    r23 " : "r23   q1  "}]
+    set inputs [expr {$swap ? "r23   q1  " : "q1    r23 "}]
     set core [string map [list $line \
         "XAMP    vdd   vss   $inputs  vamp  pg " \
         ".ends" "Rvamp   vamp  vss   110k\nIlive   vdd   nb    0.3u\n.ends"] $core]
@@ -101,8 +101,8 @@ test amp-offset {input offset sigma of the amplifier alone is at most 0.7 mV} -b
     expr {$sigma <= 0.7 ? "within" : "sigma $sigma mV"}
 } -result within
 
-# A 1 mV source in series with the inverting input must read as 1 mV more
-# offset, which catches a wrong scale or sign of the figure.
+# A 1 mV source in series with the non-inverting input must read as 1 mV
+# more offset, which catches a wrong scale or sign of the figure.
 test amp-offset-shift {a known 1 mV input shift reads as +1 mV} -body {
     set deck [deck_body [file join $root bench bandgap amp_offset.sp]]
     set text "* amplifier offset, no mismatch\n[kit_header 0]"
@@ -110,12 +110,12 @@ test amp-offset-shift {a known 1 mV input shift reads as +1 mV} -body {
     set plain [dict get [spice_run offset_plain \
         [file join $folder offset_plain] $text$deck offset_mv] offset_mv]
 
-    set pin {Xamp   vdd   0     vref  inn   }
+    set pin {Xamp   vdd   0     inp   }
     if {[string first $pin $deck] < 0} {
         error "bench/bandgap/amp_offset.sp: no amplifier line to shift"
     }
     set shifted [string map [list $pin \
-        "Vshift shifted inn 1m\nXamp   vdd   0     vref  shifted "] $deck]
+        "Vshift shifted inp 1m\nXamp   vdd   0     shifted "] $deck]
     set moved [dict get [spice_run offset_shifted \
         [file join $folder offset_shifted] $text$shifted offset_mv] offset_mv]
     format %.2f [expr {$moved - $plain}]
@@ -123,14 +123,14 @@ test amp-offset-shift {a known 1 mV input shift reads as +1 mV} -body {
 
 # ---- loop sign -------------------------------------------------------------
 
-# Raising the core raises the pass gate and so cuts the pass current, which
+# Raising the core lowers the pass gate and so the follower's source, which
 # is negative feedback. With the inputs swapped the loop would latch.
-test loop-sign {a higher core node turns the pass device off} -body {
-    expr {[loop_sign sign 0] > 1.0}
+test loop-sign {a higher core node pulls the pass gate down} -body {
+    expr {[loop_sign sign 0] < -1.0}
 } -result 1
 
-test loop-sign-swapped {swapped inputs turn it on instead} -body {
-    expr {[loop_sign swapped 1] < -1.0}
+test loop-sign-swapped {swapped inputs pull it up instead} -body {
+    expr {[loop_sign swapped 1] > 1.0}
 } -result 1
 
 # ---- equal Q1 and Q2 counts ------------------------------------------------

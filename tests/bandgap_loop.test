@@ -269,6 +269,16 @@ test deck-top {the bench instance follows the port order of the cell} -body {
         [near [figure $run pm_deg] [figure [ideal order_base two_pole_45] pm_deg] 1e-3]
 } -result {0 {{Xdut   vref vdd 0  bandgap}} ok}
 
+# The operating point's reltol is written after the header, so that it takes
+# the place of the sign-off's reltol there (ngspice keeps the last value).
+test deck-reltol {the loop deck sets reltol=1e-3 right after the header} -body {
+    set run [ideal reltol two_pole_45]
+    set lines [split [read_text [file join $folder reltol loop.sp]] \n]
+    set at [lsearch -regexp $lines {^\.include }]
+    list [dict get $run status] [lindex $lines $at] [lindex $lines [expr {$at + 1}]] \
+        [llength [lsearch -all -regexp $lines {^\.option }]]
+} -result [list 0 ".include [file normalize $ideal]" ".option reltol=1e-3" 1]
+
 # ---- ideal loops -----------------------------------------------------------
 
 test ideal-two-pole-45 {a two-pole loop of 45 degrees} -body {

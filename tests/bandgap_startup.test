@@ -242,8 +242,22 @@ test hold-nb-high {an NMOS bias net held at VDD spoils the forced start} -body {
     list [near $icore_ramp_ua 2.5 2.5e-4] [near $icore_forced_ua 0.0 1e-6]
 } -result {ok ok}
 
+test hold-pg-high {the pass gate, an NMOS gate, held at VDD spoils the forced start} -body {
+    set body [planted {v\(xdut\.pg\)=0} {v(xdut.pg)={vstart}}]
+    set values [startup pg_high forced_least.spice $body]
+    dict with values {}
+    list [near $icore_ramp_ua 2.5 2.5e-4] [near $icore_forced_ua 0.0 1e-6]
+} -result {ok ok}
+
+test hold-gpu-missing {an unheld pull-up gate spoils the forced start} -body {
+    set body [planted {v\(xdut\.xstart\.gpu\)=\{vstart\}} {}]
+    set values [startup gpu_missing forced_least.spice $body]
+    dict with values {}
+    list [near $icore_ramp_ua 2.5 2.5e-4] [near $icore_forced_ua 0.0 1e-6]
+} -result {ok ok}
+
 test hold-x1-missing {an unheld PMOS gate spoils the forced start} -body {
-    set body [planted {^\.ic v\(xdut\.xamp\.x1\)=\{vstart\}$} {}]
+    set body [planted {v\(xdut\.xamp\.x1\)=\{vstart\}} {}]
     set values [startup x1_missing forced_least.spice $body]
     dict with values {}
     list [near $icore_ramp_ua 2.5 2.5e-4] [near $icore_forced_ua 0.0 1e-6]
@@ -266,9 +280,14 @@ test run-no-nets {a bandgap without the probed nets fails} -body {
     failure { startup no_nets no_nets.spice }
 } -match glob -result {no_nets: ngspice says Error on line * or its substitute:}
 
+# The hold of the pull-up gate names a start-up net, and ngspice refuses an
+# .ic whose level is an expression on a net that does not exist, so the
+# deck stops there, before the sense VCE is read.
 test run-no-start {a bandgap without the start-up instance fails} -body {
-    failure { startup no_start no_start.spice }
-} -result {no_start: ngspice says Error: RHS "v(xdut.xstart.sc) - v(xdut.xstart.se)" invalid}
+    set message [failure { startup no_start no_start.spice }]
+    set log [read_text [file join $folder no_start ngspice.log]]
+    list $message [regexp {substitute:\n\s*\.ic [^\n]*v\(xdut\.xstart\.gpu\)[^\n]*\n\s*Error: \.ic syntax error} $log]
+} -match glob -result {{no_start: ngspice says Error on line * or its substitute:} 1}
 
 test run-garbled {a stand-in with an unfinished source line fails} -body {
     # ngspice reads the unfinished pwl as a flat 1 uV, which never crosses

@@ -16,6 +16,14 @@ namespace eval loop {
     variable bench_nets {vdd vdd vss 0 vref vref}
 
     variable sweep {dec 50 10m 1g}
+
+    # Newton tolerance of the operating point under the ac runs, written
+    # after the header so that it takes the place of the sign-off's
+    # reltol=1e-5. With the pass follower at ss_wcs and -40 C, Newton, gmin
+    # and source stepping all failed at 1e-5 and at 1e-4 with 3 and 10 pF,
+    # and converged at 1e-3. The margin is a small-signal figure, and the
+    # datasheet (COBRIL bandgap reference, section 4.4) compares the two.
+    variable op_reltol 1e-3
 }
 
 # ---- netlist ---------------------------------------------------------------
@@ -448,8 +456,10 @@ proc loop::deck {netlist header site options cload} {
     set ix     "i(v.$prefix.vprobe_drive)"
     set iy     "i(v.$prefix.vprobe_load)"
 
+    variable op_reltol
     set text "* loop gain of $cell at the pass gate\n"
-    append text ".include [file normalize $header]\n\n"
+    append text ".include [file normalize $header]\n"
+    append text ".option reltol=$op_reltol\n\n"
     append text [cells_text $netlist $holder $devices $gate]\n
     append text [join [list \
         "Vdd    vdd   0     {vdd}" \

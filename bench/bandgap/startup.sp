@@ -18,11 +18,13 @@ Rload  vref  0     1meg
 
 * ---- held nets at t = 0 -----------------------------------------------------
 * Without uic the levels hold only for the initial solution. An NMOS gate
-* held at VDD would turn its sink on and start the block by itself.
-.ic v(xdut.pg)={vstart}  v(xdut.pb)={vstart}  v(xdut.pcas)={vstart}
-.ic v(xdut.xamp.x1)={vstart}
-.ic v(xdut.nb)=0  v(xdut.ncas)=0  v(xdut.xamp.ncs)=0  v(xdut.xstart.gpd)=0
-.ic v(xdut.core)=0  v(xdut.q1)=0  v(xdut.r23)=0
+* held at VDD would turn its sink on and start the block by itself. The
+* pass gate drives an NMOS follower, so it is held at VSS. The Q2 node is
+* held with the other core nodes.
+.ic v(xdut.pb)={vstart}  v(xdut.pcas)={vstart}  v(xdut.xamp.pr)={vstart}
+.ic v(xdut.xamp.x1)={vstart}  v(xdut.xstart.gpu)={vstart}
+.ic v(xdut.pg)=0  v(xdut.nb)=0  v(xdut.ncas)=0  v(xdut.xamp.ncs)=0  v(xdut.xstart.gpd)=0
+.ic v(xdut.core)=0  v(xdut.q1)=0  v(xdut.q2)=0  v(xdut.r23)=0
 
 * ---- Q1 branch current --------------------------------------------------------
 * Devices are renumbered in layout runs, so the current is read from node

@@ -10,7 +10,7 @@
 .subckt bandgap vdd vss vref
 Xamp    vdd   vss   pg    nb    pb    ncas  pcas  amp    standin_amp
 Xstart  vdd   vss   q1    core  pg    mode  start standin_start
-Xheld   vdd   vss   pg    nb    pb    ncas  pcas  r23    amp  start  mode  standin_held
+Xheld   vdd   vss   pg    nb    pb    ncas  pcas  r23    q2    amp  start  mode  standin_held
 Xcore   core  q1    vss   mode  standin_core
 Vdrop   drop  vss   pwl(0 0 24u 0 25u 1 45u 1 46u 0)
 Bback   vss   q1    i = (v(mode) > 0.5 && v(mode) < 1.5) ? 2u * v(drop) : 0

@@ -7,22 +7,27 @@
 * at 3.3 V, and 0 after any other start.
 
 * ---- amplifier nets ---------------------------------------------------------
-* state reads 2 with x1 high and ncs low, 1 with both low
+* state reads 2 with x1 and pr high and ncs low, 1 with all three low
 .subckt standin_amp vdd vss pg nb pb ncas pcas state
 Cx1     x1     vss   1p
 Rx1     x1     vss   1t
+Cpr     pr     vss   1p
+Rpr     pr     vss   1t
 Cncs    ncs    vss   1p
 Rncs    ncs    vss   1t
-Bstate  state  vss   v = v(ncs) < 0.1 ? (v(x1) > 3.2 ? 2 : (v(x1) < 0.1 ? 1 : 0)) : 0
+Bstate  state  vss   v = v(ncs) < 0.1 ? ((v(x1) > 3.2 && v(pr) > 3.2) ? 2 : ((v(x1) < 0.1 && v(pr) < 0.1) ? 1 : 0)) : 0
 .ends
 
 * ---- start-up nets ------------------------------------------------------------
 * The sense VCE is a triangle from 2 us to 4 us, peaking at vce_ramp or
-* vce_forced by mode.
+* vce_forced by mode. state reads 2 with gpd low and gpu high, 1 with both
+* low.
 .subckt standin_start vdd vss q1 core pg mode state vce_ramp=1 vce_forced=1
 Cgpd    gpd    vss   1p
 Rgpd    gpd    vss   1t
-Bstate  state  vss   v = v(gpd) < 0.1 ? 1 : 0
+Cgpu    gpu    vss   1p
+Rgpu    gpu    vss   1t
+Bstate  state  vss   v = v(gpd) < 0.1 ? (v(gpu) > 3.2 ? 2 : (v(gpu) < 0.1 ? 1 : 0)) : 0
 Vshape  shape  vss   pwl(0 0 2u 0 3u 1 4u 0)
 Vse     se     vss   0.1
 Bsc     sc     se    v = (v(mode) > 1.5 ? vce_forced : (v(mode) > 0.5 ? vce_ramp : 0)) * v(shape)
@@ -30,7 +35,7 @@ Bsc     sc     se    v = (v(mode) > 1.5 ? vce_forced : (v(mode) > 0.5 ? vce_ramp
 
 * ---- held nets and mode ---------------------------------------------------------
 * The supply level at t = 0 is kept on vdd0 by a 1000 s time constant.
-.subckt standin_held vdd vss pg nb pb ncas pcas r23 amp start mode
+.subckt standin_held vdd vss pg nb pb ncas pcas r23 q2 amp start mode
 Rvdd0   vdd    vdd0  1g
 Cvdd0   vdd0   vss   1u
 Cpg     pg     vss   1p
@@ -45,9 +50,11 @@ Cncas   ncas   vss   1p
 Rncas   ncas   vss   1t
 Cr23    r23    vss   1p
 Rr23    r23    vss   1t
-Blow    low    vss   v = (v(nb) < 0.1 && v(ncas) < 0.1 && v(r23) < 0.1 && v(start) > 0.5) ? 1 : 0
-Bhigh   high   vss   v = (v(vdd0) > 3.2 && v(pg) > 3.2 && v(pb) > 3.2 && v(pcas) > 3.2 && v(amp) > 1.5) ? 1 : 0
-Bzero   zero   vss   v = (v(vdd0) < 0.1 && v(pg) < 0.1 && v(pb) < 0.1 && v(pcas) < 0.1 && v(amp) > 0.5 && v(amp) < 1.5) ? 1 : 0
+Cq2     q2     vss   1p
+Rq2     q2     vss   1t
+Blow    low    vss   v = (v(pg) < 0.1 && v(nb) < 0.1 && v(ncas) < 0.1 && v(r23) < 0.1 && v(q2) < 0.1 && v(start) > 0.5) ? 1 : 0
+Bhigh   high   vss   v = (v(vdd0) > 3.2 && v(pb) > 3.2 && v(pcas) > 3.2 && v(amp) > 1.5 && v(start) > 1.5) ? 1 : 0
+Bzero   zero   vss   v = (v(vdd0) < 0.1 && v(pb) < 0.1 && v(pcas) < 0.1 && v(amp) > 0.5 && v(amp) < 1.5 && v(start) < 1.5) ? 1 : 0
 Bmode   mode   vss   v = v(low) > 0.5 ? (v(high) > 0.5 ? 2 : (v(zero) > 0.5 ? 1 : 0)) : 0
 .ends
 

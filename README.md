@@ -51,8 +51,8 @@ datasheets "COBRIL matched primitives" and "COBRIL bandgap reference".
 | rppd_array | two series chains of eight rppd units (1 x 8 um) interleaved in common centroid between dummies, in a substrate guard ring | signoff/primitives.toml |
 | guard_ring | closed pSD substrate ring tied to vss | signoff/primitives.toml |
 | bandgap | 3.3 V bandgap reference, schematic only: npn_array (q36) core, rppd unit chains, amplifier and start-up | signoff/bandgap.toml |
-| bandgap_amp | folded-cascode amplifier with PMOS pass device and replica bias, schematic only | signoff/bandgap.toml |
-| bandgap_startup | start-up sensing the Q1 current, schematic only | signoff/bandgap.toml |
+| bandgap_amp | folded-cascode amplifier with NMOS pass follower and replica bias, schematic only | signoff/bandgap.toml |
+| bandgap_startup | start-up sensing the Q1 current, with a current-limited pass-gate pull-up, schematic only | signoff/bandgap.toml |
 
 ## 3 Layout of the repository
 
