@@ -505,8 +505,8 @@ revision.
    tolerances, 50 to 1000 fixed source steps, a ramped transient
    fallback), and with a device that holds the middle node of the clamp
    diodes at vss once the block runs. The decks
-   converged at reltol=1e-3, which the loop bench now sets for its own
-   operating point (section 5).
+   converged at reltol=1e-3, which the configuration now gives the loop
+   bench for its own operating point (section 5).
 
 The runs of attempts 2 and 3 were made on scratch copies of the project
 (``signoff run signoff/bandgap.toml`` and ``signoff sim``, 2026-12-26) and
@@ -515,7 +515,8 @@ are not committed.
 5 Simulation settings
 =====================
 
-Every bench runs with reltol=1e-5, itl1=1000, itl2=500 and rshunt=1e12.
+Every bench runs with reltol=1e-5, itl1=1000, itl2=500, rshunt=1e12 and
+method=gear, and the loop bench with the reltol below.
 Each rppd unit of the PDK carries a thermal node tied only by 1e-12 W/K,
 and with the 189 units of the first revision the operating point at 125 C
 failed in Newton, gmin and source stepping alike. rshunt puts 1 pS from
@@ -533,8 +534,9 @@ start-up transients of an earlier step of the pass follower (section 4.8,
 attempt 2) stopped at -40 C with a time step too small at a Q2 unit.
 Whether the committed revision still needs Gear was not tried.
 
-The loop bench writes reltol=1e-3 after the sign-off's options, for its
-operating point only (section 4.4). With the pass follower at ss_wcs and
+The configuration runs the loop bench with -reltol 1e-3, and the bench
+writes reltol=1e-3 after the sign-off's options, for its operating point
+only (section 4.4). Without the option it writes none. With the pass follower at ss_wcs and
 -40 C, Newton, gmin and source stepping all failed at reltol=1e-5 for 3 pF,
 10 pF and the bench's default load, and the solver's transient fallback
 then stopped at a singular matrix in the npn13G2 dummies; the same decks

@@ -269,15 +269,28 @@ test deck-top {the bench instance follows the port order of the cell} -body {
         [near [figure $run pm_deg] [figure [ideal order_base two_pole_45] pm_deg] 1e-3]
 } -result {0 {{Xdut   vref vdd 0  bandgap}} ok}
 
-# The operating point's reltol is written after the header, so that it takes
-# the place of the sign-off's reltol there (ngspice keeps the last value).
-test deck-reltol {the loop deck sets reltol=1e-3 right after the header} -body {
-    set run [ideal reltol two_pole_45]
+# -reltol is written after the header, so that it takes the place of the
+# configuration's reltol there (ngspice keeps the last value).
+test deck-reltol {-reltol is written right after the header} -body {
+    set run [ideal reltol two_pole_45 -reltol 1e-3]
     set lines [split [read_text [file join $folder reltol loop.sp]] \n]
     set at [lsearch -regexp $lines {^\.include }]
     list [dict get $run status] [lindex $lines $at] [lindex $lines [expr {$at + 1}]] \
-        [llength [lsearch -all -regexp $lines {^\.option }]]
-} -result [list 0 ".include [file normalize $ideal]" ".option reltol=1e-3" 1]
+        [llength [lsearch -all -regexp $lines {^\.option }]] \
+        [near [figure $run pm_deg] [figure [ideal reltol_base two_pole_45] pm_deg] 1e-3]
+} -result [list 0 ".include [file normalize $ideal]" ".option reltol=1e-3" 1 ok]
+
+test deck-no-reltol {without -reltol the deck keeps the header's options} -body {
+    set run [ideal no_reltol two_pole_45]
+    set lines [split [read_text [file join $folder no_reltol loop.sp]] \n]
+    list [dict get $run status] [llength [lsearch -all -regexp $lines {^\.option }]]
+} -result {0 0}
+
+test refuse-reltol {a -reltol of 0, below 0 or no number fails} -body {
+    list [refusal [ideal reltol_zero two_pole_45 -reltol 0]] \
+         [refusal [ideal reltol_negative two_pole_45 -reltol -1e-3]] \
+         [refusal [ideal reltol_word two_pole_45 -reltol tight]]
+} -result {{loop: -reltol must be a number above 0, not 0} {loop: -reltol must be a number above 0, not -1e-3} {loop: -reltol must be a number above 0, not tight}}
 
 # ---- ideal loops -----------------------------------------------------------
 
@@ -525,7 +538,7 @@ test missing-variable {a run without SIGNOFF_NETLIST fails} -body {
 
 test missing-option {an unknown option fails} -body {
     refusal [ideal bad_option two_pole_45 -gain 2]
-} -result {loop: unknown option -gain (options: -gate, -out, -cell, -expect, -models)}
+} -result {loop: unknown option -gain (options: -gate, -out, -cell, -expect, -models, -reltol)}
 
 # ---- failed simulation -----------------------------------------------------
 

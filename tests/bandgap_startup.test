@@ -233,41 +233,33 @@ test peak-limits {startup_peak and startup_level are read from the locked rows} 
 # ---- held nets -------------------------------------------------------------
 
 # The stand-ins carry their current only when every held net and the supply
-# start at the level of the run, so a wrong hold shows as 0 uA.
-
-test hold-nb-high {an NMOS bias net held at VDD spoils the forced start} -body {
-    set body [planted {v\(xdut\.nb\)=0} {v(xdut.nb)={vstart}}]
-    set values [startup nb_high forced_least.spice $body]
+# start at the level of the run, so a wrong hold shows as 0 uA. Each case
+# runs the deck with one line changed, and the ramp run must keep its
+# 2.5 uA while the forced run falls to 0.
+proc spoiled {name pattern replacement} {
+    set values [startup $name forced_least.spice [planted $pattern $replacement]]
     dict with values {}
     list [near $icore_ramp_ua 2.5 2.5e-4] [near $icore_forced_ua 0.0 1e-6]
+}
+
+test hold-nb-high {an NMOS bias net held at VDD spoils the forced start} -body {
+    spoiled nb_high {v\(xdut\.nb\)=0} {v(xdut.nb)={vstart}}
 } -result {ok ok}
 
 test hold-pg-high {the pass gate, an NMOS gate, held at VDD spoils the forced start} -body {
-    set body [planted {v\(xdut\.pg\)=0} {v(xdut.pg)={vstart}}]
-    set values [startup pg_high forced_least.spice $body]
-    dict with values {}
-    list [near $icore_ramp_ua 2.5 2.5e-4] [near $icore_forced_ua 0.0 1e-6]
+    spoiled pg_high {v\(xdut\.pg\)=0} {v(xdut.pg)={vstart}}
 } -result {ok ok}
 
 test hold-gpu-missing {an unheld pull-up gate spoils the forced start} -body {
-    set body [planted {v\(xdut\.xstart\.gpu\)=\{vstart\}} {}]
-    set values [startup gpu_missing forced_least.spice $body]
-    dict with values {}
-    list [near $icore_ramp_ua 2.5 2.5e-4] [near $icore_forced_ua 0.0 1e-6]
+    spoiled gpu_missing {v\(xdut\.xstart\.gpu\)=\{vstart\}} {}
 } -result {ok ok}
 
 test hold-x1-missing {an unheld PMOS gate spoils the forced start} -body {
-    set body [planted {v\(xdut\.xamp\.x1\)=\{vstart\}} {}]
-    set values [startup x1_missing forced_least.spice $body]
-    dict with values {}
-    list [near $icore_ramp_ua 2.5 2.5e-4] [near $icore_forced_ua 0.0 1e-6]
+    spoiled x1_missing {v\(xdut\.xamp\.x1\)=\{vstart\}} {}
 } -result {ok ok}
 
 test hold-supply-low {a forced start from a supply at 0 V is refused by the stand-in} -body {
-    set body [planted {^Vdd\s.*$} {Vdd    vdd   0     pwl(0 0 1u {vdd})}]
-    set values [startup supply_low forced_least.spice $body]
-    dict with values {}
-    list [near $icore_ramp_ua 2.5 2.5e-4] [near $icore_forced_ua 0.0 1e-6]
+    spoiled supply_low {^Vdd\s.*$} {Vdd    vdd   0     pwl(0 0 1u {vdd})}
 } -result {ok ok}
 
 # ---- refused runs ----------------------------------------------------------

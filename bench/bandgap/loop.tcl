@@ -10,20 +10,13 @@ namespace eval loop {
         -out    vref \
         -cell   bandgap \
         -expect 2 \
-        -models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}]
+        -models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} \
+        -reltol {}]
 
     # bench nets of the cell's ports, as in the dc bench
     variable bench_nets {vdd vdd vss 0 vref vref}
 
     variable sweep {dec 50 10m 1g}
-
-    # Newton tolerance of the operating point under the ac runs, written
-    # after the header so that it takes the place of the sign-off's
-    # reltol=1e-5. With the pass follower at ss_wcs and -40 C, Newton, gmin
-    # and source stepping all failed at 1e-5 and at 1e-4 with 3 and 10 pF,
-    # and converged at 1e-3. The margin is a small-signal figure, and the
-    # datasheet (COBRIL bandgap reference, section 4.4) compares the two.
-    variable op_reltol 1e-3
 }
 
 # ---- netlist ---------------------------------------------------------------
@@ -456,10 +449,15 @@ proc loop::deck {netlist header site options cload} {
     set ix     "i(v.$prefix.vprobe_drive)"
     set iy     "i(v.$prefix.vprobe_load)"
 
-    variable op_reltol
+    # -reltol is written after the header, so that it takes the place of
+    # the configuration's reltol for this deck (ngspice keeps the last).
+    set reltol [dict get $options -reltol]
     set text "* loop gain of $cell at the pass gate\n"
     append text ".include [file normalize $header]\n"
-    append text ".option reltol=$op_reltol\n\n"
+    if {$reltol ne ""} {
+        append text ".option reltol=$reltol\n"
+    }
+    append text \n
     append text [cells_text $netlist $holder $devices $gate]\n
     append text [join [list \
         "Vdd    vdd   0     {vdd}" \
@@ -661,6 +659,10 @@ proc loop::arguments {arguments} {
     set expect [dict get $result -expect]
     if {![string is integer -strict $expect] || $expect < 1} {
         error "-expect must be a count of at least 1, not $expect"
+    }
+    set reltol [dict get $result -reltol]
+    if {$reltol ne "" && (![string is double -strict $reltol] || $reltol <= 0)} {
+        error "-reltol must be a number above 0, not $reltol"
     }
     return $result
 }
