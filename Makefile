@@ -25,7 +25,7 @@ VARIANT_GDS      := $(VARIANTS:%=$(BUILD)/gds/%/npn_array.gds)
 
 # ---- build -----------------------------------------------------------------
 
-.PHONY: all test check-rings signoff sizing sizing-values clean
+.PHONY: all test check-rings check-models signoff sizing sizing-values clean
 
 all: $(GDS) $(VARIANT_GDS) netlists
 
@@ -107,6 +107,10 @@ check-centroid: $(GDS) $(VARIANT_GDS)
 	done; \
 	$(PYTHON_EXE) check/centroid.py $(BUILD)/gds/rppd_array.gds rppd_array || status=1; \
 	exit $$status
+
+# Every MOS and npn13G2 of the schematics inside its model card's range.
+check-models:
+	$(TCLSH) check/model_range.tcl cells/*.spice cells/*/*.spice
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

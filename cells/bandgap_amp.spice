@@ -5,13 +5,22 @@
 .subckt bandgap_amp vdd vss inp inn vref pg nb pb ncas pcas
 
 * ---- input pair and tail ----------------------------------------------------
+* The pair's well is tied to the tail. On vdd its source-bulk voltage was
+* 1.93 V, over the 1.6 V of the model card. Devices longer than the model's
+* 10 um are series stacks of equal devices, here and below.
 XMT     tail  pb    vdd   vdd   sg13_hv_pmos w=4u   l=8u  ng=1
-XM1     f1    inp   tail  vdd   sg13_hv_pmos w=80u  l=5u  ng=8
-XM2     f2    inn   tail  vdd   sg13_hv_pmos w=80u  l=5u  ng=8
+XM1     f1    inp   tail  tail  sg13_hv_pmos w=80u  l=5u  ng=8
+XM2     f2    inn   tail  tail  sg13_hv_pmos w=80u  l=5u  ng=8
 
 * ---- folding sinks and NMOS cascodes ----------------------------------------
-XMS1    f1    nb    vss   vss   sg13_hv_nmos w=12u  l=32u ng=1
-XMS2    f2    nb    vss   vss   sg13_hv_nmos w=12u  l=32u ng=1
+XMS1_1  f1    nb    s1_1  vss   sg13_hv_nmos w=12u  l=8u  ng=2
+XMS1_2  s1_1  nb    s1_2  vss   sg13_hv_nmos w=12u  l=8u  ng=2
+XMS1_3  s1_2  nb    s1_3  vss   sg13_hv_nmos w=12u  l=8u  ng=2
+XMS1_4  s1_3  nb    vss   vss   sg13_hv_nmos w=12u  l=8u  ng=2
+XMS2_1  f2    nb    s2_1  vss   sg13_hv_nmos w=12u  l=8u  ng=2
+XMS2_2  s2_1  nb    s2_2  vss   sg13_hv_nmos w=12u  l=8u  ng=2
+XMS2_3  s2_2  nb    s2_3  vss   sg13_hv_nmos w=12u  l=8u  ng=2
+XMS2_4  s2_3  nb    vss   vss   sg13_hv_nmos w=12u  l=8u  ng=2
 XMC1    x1    ncas  f1    vss   sg13_hv_nmos w=4u   l=2u  ng=1
 XMC2    pg    ncas  f2    vss   sg13_hv_nmos w=4u   l=2u  ng=1
 
@@ -34,8 +43,8 @@ XMR     pr    pg    vref  vss   sg13_hv_nmos w=4u   l=1u  ng=1
 * folding sinks are up before the tail charges the folding nodes.
 XMPR    pr    pr    vdd   vdd   sg13_hv_pmos w=2u   l=8u  ng=1
 XMPN    nb    pr    vdd   vdd   sg13_hv_pmos w=2u   l=8u  ng=1
-XMB     nb    nb    vss   vss   sg13_hv_nmos w=4u   l=16u ng=1
-XMBP    pb    nb    vss   vss   sg13_hv_nmos w=4u   l=16u ng=1
+XMB     nb    nb    vss   vss   sg13_hv_nmos w=2u   l=8u  ng=1
+XMBP    pb    nb    vss   vss   sg13_hv_nmos w=2u   l=8u  ng=1
 XMPB    pb    pb    vdd   vdd   sg13_hv_pmos w=2u   l=8u  ng=1
 * Two diodes put ncas near 2 V and the folding nodes near 1 V, below the
 * input pair's tail at every corner. ncas is fed from pr and carries no
@@ -43,10 +52,10 @@ XMPB    pb    pb    vdd   vdd   sg13_hv_pmos w=2u   l=8u  ng=1
 * from pb with the 0.6 pF of the PMOS pass revision, it rose 2 us late at
 * power-up, the cascodes stayed off, and nothing held the pass gate down.
 XMBN    ncas  pr    vdd   vdd   sg13_hv_pmos w=1u   l=8u  ng=1
-XMCN    ncas  ncas  ncs   vss   sg13_hv_nmos w=1u   l=20u ng=1
+XMCN    ncas  ncas  ncs   vss   sg13_hv_nmos w=1u   l=2u  ng=1
 XMCN0   ncs   ncs   vss   vss   sg13_hv_nmos w=4u   l=4u  ng=1
-XMBK    pcas  nb    vss   vss   sg13_hv_nmos w=2u   l=16u ng=1
-XMKP    pcas  pcas  vdd   vdd   sg13_hv_pmos w=2u   l=10u ng=1
+XMBK    pcas  nb    vss   vss   sg13_hv_nmos w=1u   l=8u  ng=1
+XMKP    pcas  pcas  vdd   vdd   sg13_hv_pmos w=1u   l=10u ng=1
 
 * ---- compensation -----------------------------------------------------------
 * The pass gate is the dominant pole. The capacitor goes to vss because the

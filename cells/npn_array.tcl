@@ -48,18 +48,17 @@ if {$changed eq ""} {
 }
 puts "* Q1 and Q2 are diode-connected with emitters on vss, and every dummy has"
 puts "* collector, base and emitter on vss. Instance names give row and column,"
-puts "* counted from the lower left corner. selft=0 turns off the model's"
-puts "* self-heating network: ngspice 45 meets a NaN in its temperature limiting"
+puts "* counted from the lower left corner. Self-heating stays as the kit sets"
+puts "* it, as in the extracted netlist. With its thermal resistance of about"
 if {$changed eq ""} {
-    puts "* function with it on. With its thermal resistance of about 11 K/mW for one"
-    puts "* unit, the heating in the bandgap is about 5 mK in a Q1 unit."
+    puts "* 11 K/mW for one unit, the heating in the bandgap is about 5 mK in a Q1"
+    puts "* unit."
 } else {
-    puts "* function with it on. With its thermal resistance of about 11 K/mW, one"
-    puts "* unit heats by about 8 mK for every uA that it carries."
+    puts "* 11 K/mW, one unit heats by about 8 mK for every uA that it carries."
 }
 puts ""
 puts ".subckt npn_array q1 q2 vss"
 foreach {name net} $instances {
-    puts [format "%-*s %-3s %-3s vss vss npn13G2 Nx=1 selft=0" $width $name $net $net]
+    puts [format "%-*s %-3s %-3s vss vss npn13G2 Nx=1" $width $name $net $net]
 }
 puts ".ends npn_array"

@@ -59,3 +59,49 @@ proc spice::run {dir name text files} {
     }
     return $dir
 }
+
+# Runs ngspice on the deck in dir and returns the path of ngspice.log. The
+# kit's rppd model prints a debug line on every Newton step outside its
+# vmax, over a million lines at some operating points, so those lines are
+# counted and left out of the log. Any line that starts with "error" fails
+# the run, because ngspice exits cleanly after some of its errors.
+proc spice::batch {dir deck} {
+    set log    [file join $dir ngspice.log]
+    set errors [file join $dir ngspice.err]
+    set previous [pwd]
+    cd $dir
+    set failed [catch {
+        set pipe [open |[list ngspice -b $deck 2> ngspice.err] r]
+        set output [open ngspice.log w]
+        set dropped 0
+        while {[gets $pipe line] >= 0} {
+            if {[string match "OSDI(debug)*" $line]} {
+                incr dropped
+            } else {
+                puts $output $line
+            }
+        }
+        puts $output "* $dropped OSDI debug lines left out"
+        close $output
+        close $pipe
+    } message]
+    cd $previous
+
+    set lines {}
+    foreach file [list $log $errors] {
+        if {[file isfile $file]} {
+            set channel [open $file]
+            lappend lines {*}[split [read $channel] \n]
+            close $channel
+        }
+    }
+    foreach line $lines {
+        if {[string match -nocase error* [string trim $line]]} {
+            error "ngspice says [string trim $line] (see $log)"
+        }
+    }
+    if {$failed} {
+        error "ngspice failed: [lindex [split $message \n] 0] (see $log)"
+    }
+    return $log
+}

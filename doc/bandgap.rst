@@ -62,6 +62,7 @@ x1      gate of the PMOS load (in the amplifier)
 ncs     lower ncas diode (in the amplifier)
 gpd     input of the start-up inverter (in the start-up)
 gpu     gate of the pull-up switch (in the start-up)
+inc     drain of the inverter under its cascode (in the start-up)
 sc, se  collector and emitter of the start-up sense (in the start-up)
 ======  ============================================================
 
@@ -83,14 +84,16 @@ R5      rppd 1 x 8 um       105        core and vss
 ======  ==================  =========  =================================
 
 The amplifier uses sg13_hv MOS devices and a MIM capacitor only. W is the
-total width over all fingers.
+total width over all fingers. A device longer than the model's 10 um is a
+series stack of equal devices with common gate and bulk, and its length is
+given as the number of devices times their length.
 
 ======  ====  =======  ======  ====  ==========================================
 name    type  W (um)   L (um)  ng    role
 ======  ====  =======  ======  ====  ==========================================
 XMT     pmos  4        8       1     tail
-XM1/2   pmos  80       5       8     input pair
-XMS1/2  nmos  12       32      1     folding sinks
+XM1/2   pmos  80       5       8     input pair, bulk on the tail
+XMS1/2  nmos  12       4 x 8   2     folding sinks
 XMC1/2  nmos  4        2       1     NMOS cascodes
 XML1/2  pmos  40       8       4     cascoded load
 XMK1/2  pmos  4        2       1     load cascodes
@@ -98,33 +101,34 @@ XMP     nmos  40       1       8     pass follower, drain on vdd
 XMR     nmos  4        1       1     pass replica, drain on pr
 XMPR    pmos  2        8       1     pr diode
 XMPN    pmos  2        8       1     nb current from pr
-XMB     nmos  4        16      1     nb diode
-XMBP    nmos  4        16      1     pb current
+XMB     nmos  2        8       1     nb diode
+XMBP    nmos  2        8       1     pb current
 XMPB    pmos  2        8       1     pb diode
 XMBN    pmos  1        8       1     ncas current from pr
-XMCN    nmos  1        20      1     upper ncas diode
+XMCN    nmos  1        2       1     upper ncas diode
 XMCN0   nmos  4        4       1     lower ncas diode
-XMBK    nmos  2        16      1     pcas current
-XMKP    pmos  2        10      1     pcas diode
+XMBK    nmos  1        8       1     pcas current
+XMKP    pmos  1        10      1     pcas diode
 XCC     cmim  18 x 18                compensation, pass gate to vss
 ======  ====  =======  ======  ====  ==========================================
 
 The start-up is listed below.
 
-=========  =======  ==========  ======  ====  ================================================
-name       type     W (um)      L (um)  ng    role
-=========  =======  ==========  ======  ====  ================================================
-XQS        npn13G2  9 x Nx = 1                sense, base on q1
-XRE        rhigh    0.5         28            sense emitter degeneration
-XMSC       nmos     4           1       1     cascode above the sense collector, gate on core
-XMTH       pmos     0.5         320     1     threshold current, gate on Vref
-XMCL       nmos     20          0.5     2     clamp of gpd, gate on core
-XMDC1/2    nmos     1           1       1     two diodes that clamp gpd while the core is off
-XMIN       nmos     1           4       1     inverter, gpd to gpu
-XMIP       pmos     2           2       1     inverter load, gate on pb
-XMPU_1     pmos     0.5         10      1     pull-up switch at the pass gate, gate on gpu
-XMPU_2-12  pmos     0.5         10      1     eleven in series above the switch, gates on Vref
-=========  =======  ==========  ======  ====  ================================================
+=========  =======  ==========  =======  ====  ================================================
+name       type     W (um)      L (um)   ng    role
+=========  =======  ==========  =======  ====  ================================================
+XQS        npn13G2  9 x Nx = 1                 sense, base on q1
+XRE        rhigh    0.5         28             sense emitter degeneration
+XMSC       nmos     4           1        1     cascode above the sense collector, gate on core
+XMTH       pmos     0.5         32 x 10  1     threshold current, gate on Vref
+XMCL       nmos     20          0.5      2     clamp of gpd from Vref, gate on core
+XMDC1/2    nmos     1           1        1     two diodes that clamp gpd while the core is off
+XMINC      nmos     0.5         10       1     inverter cascode, gate on pb
+XMIN       nmos     1           4        1     inverter, gpd to gpu
+XMIP       pmos     2           2        1     inverter load, gate on pb
+XMPU_1     pmos     0.5         10       1     pull-up switch at the pass gate, gate on gpu
+XMPU_2-12  pmos     0.5         10       1     eleven in series above the switch, gates on Vref
+=========  =======  ==========  =======  ====  ================================================
 
 Some choices differ from a first reading of the plan. The ncas bias is two
 stacked diodes fed from pr, so the folding nodes sit near 1 V and the NMOS
@@ -147,8 +151,9 @@ its inner nodes sit at VDD through the chain while the switch is off
 =================
 
 The operating point below is at tt, 27 C and 3.3 V with the bench load,
-from an ngspice operating point of the committed cells (the dc bench's deck
-of the sign-off run of section 4.1, with the device currents printed).
+from an ngspice operating point of the committed cells with the sign-off's
+options, found by the transient of section 5, with the device currents
+printed (scratch run, 2026-12-26).
 
 ==============================  ==========
 quantity                        value
@@ -157,22 +162,24 @@ Vref                            1.2411 V
 core node                       0.8370 V
 Q1 node and R2/R3 junction      0.5984 V
 Q2 node                         0.5434 V
-pass gate                       2.167 V
-pass current                    9.92 uA
-replica current                 0.83 uA
+pass gate                       2.168 V
+pass current                    10.13 uA
+replica current                 0.84 uA
 Q1 branch current               2.91 uA
-tail current                    1.63 uA
-sink current (each)             1.31 uA
+tail current                    1.68 uA
+sink current (each)             1.38 uA
 start-up sense current          0.276 uA
-threshold current (XMTH)        0.044 uA
+threshold current (XMTH)        0.046 uA
+clamp current (XMCL)            0.230 uA
 pull-up current                 0.6 fA
-supply current                  16.1 uA
+supply current                  16.3 uA
 ==============================  ==========
 
 The sense current is the start-up's copy of the Q1 current, set by the
-emitter resistor, and it exceeds the threshold current by 6.2 times, so the
-inverter input gpd sits at 0.30 V and the pull-up switch is off. The sense
-has one unit for every four Q1 units, nine in all.
+emitter resistor, and it exceeds the threshold current by 6.1 times, so the
+inverter input gpd sits at 0.27 V and the pull-up switch is off. The sense
+has one unit for every four Q1 units, nine in all. The clamp XMCL carries
+the difference, 0.23 uA, from Vref into gpd (section 4.9).
 
 4 Figures
 =========
@@ -515,8 +522,8 @@ are not committed.
 5 Simulation settings
 =====================
 
-Every bench runs with reltol=1e-5, itl1=1000, itl2=500, rshunt=1e12 and
-method=gear, and the loop bench with the reltol below.
+Every bench runs with reltol=1e-5, itl1=1000, itl2=500, rshunt=1e12,
+cshunt=1e-15 and method=gear, and the loop bench with the reltol below.
 Each rppd unit of the PDK carries a thermal node tied only by 1e-12 W/K,
 and with the 189 units of the first revision the operating point at 125 C
 failed in Newton, gmin and source stepping alike. rshunt puts 1 pS from
@@ -525,25 +532,61 @@ operating point converged without it (tt at 27 C, ss_wcs and sf at -40 C,
 ff_bcs at 27 C), rshunt raised Vref by 20 to 27 uV and the supply current by
 about 1 nA. A temperature sweep point that needs more than the default 50
 iterations is otherwise taken unconverged and the sweep alternates between
-two branches, so itl2 is raised. The npn13G2 instances run with selft=0,
-because the model's self-heating network gives a NaN in ngspice 45. An
-extracted netlist will carry the PDK's default again.
+two branches, so itl2 is raised.
+
+The npn13G2 instances keep the PDK's self-heating (no selft parameter), as
+the extracted netlist will, and ``make check-models`` refuses any setting of
+selft in the cells. With self-heating the solver's own search for the
+operating point (a Newton iteration, then gmin and source stepping) meets
+a NaN in the model's temperature limiting function at its first iteration.
+On the revision before this one it still converged (Vref 1.241058 V at tt
+and 27 C). On the cells of this revision at tt and 27 C it had not finished after 15
+minutes, and each of three changes alone (the pair's well on its tail, the
+stacks in the amplifier, the inverter cascode) was enough for that. A
+reltol of 1e-3, a .nodeset of Vref alone and a gmin of 1e-10 on those
+cells, and 100 fixed gmin steps and skipping the first iteration
+(noopiter) with the well change alone, each failed or did not finish.
+These were scratch runs of 2026-12-26, not committed.
+
+The dc, psrr, loop and soa benches therefore find their operating point by
+ngspice's transient operating point (``optran 0 0 0 10n 20u 0``): a 20 us
+transient from the zero state with the supply at VDD, which is the block's
+own start-up, before the analysis. On the revision before this one it gave
+the same Vref (1.241058 V) and supply current (16.13156 uA) as the
+solver's search at tt and 27 C, and 20 and 40 us gave the same Vref to
+1 uV. The transient stopped with a time step too small at ff_bcs and sf
+at -40 C until cshunt put 1 fF from every node to ground, which is the only
+capacitance of the rppd thermal nodes. cshunt adds 1 fF to every node of
+the ac and transient analyses as well.
+
+A dc temperature sweep cannot start from such a transient (it stopped with
+a time step too small at every corner), and its first point took up to 30
+minutes of gmin stepping at ff_bcs. With a reltol of 1e-4, or with source
+stepping alone, two mismatch samples swept on another state and gave 75.5
+and 196.6 ppm/K, where the seeded sweep below gave 17.9 ppm/K for the first
+(scratch runs). The tempco bench
+(bench/bandgap/tempco.tcl) therefore runs two decks: the transient
+operating point at the sweep's first temperature, -40 C, and then the
+sweep of bench/bandgap/tempco.sp with a .nodeset of every net of the cell
+at that point. It fails unless the sweep's first Vref lies within 0.1 mV of
+the seed's. On a stand-in whose Vref rises 10 uV/K it gives the figures of
+the plain deck (test run-rising).
 
 Transients use Gear integration (method=gear). With the trapezoidal rule the
 start-up transients of an earlier step of the pass follower (section 4.8,
 attempt 2) stopped at -40 C with a time step too small at a Q2 unit.
-Whether the committed revision still needs Gear was not tried.
+Whether the committed revision still needs Gear was not tried. The
+startup bench holds its own nets by .ic and takes no transient operating
+point.
 
 The configuration runs the loop bench with -reltol 1e-3, and the bench
 writes reltol=1e-3 after the sign-off's options, for its operating point
 only (section 4.4). Without the option it writes none. With the pass follower at ss_wcs and
--40 C, Newton, gmin and source stepping all failed at reltol=1e-5 for 3 pF,
+-40 C, before the benches took their operating point from a transient,
+Newton, gmin and source stepping all failed at reltol=1e-5 for 3 pF,
 10 pF and the bench's default load, and the solver's transient fallback
 then stopped at a singular matrix in the npn13G2 dummies; the same decks
-failed at 1e-4 and converged at 1e-3. Every other bench keeps 1e-5. The
-operating point of the other benches at ss_wcs and -40 C converges through
-source stepping after both gmin methods fail, so a later change (the
-extracted netlist in particular) may meet the same limit there.
+failed at 1e-4 and converged at 1e-3. Every other bench keeps 1e-5.
 
 6 Faults
 ========

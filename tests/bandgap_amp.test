@@ -42,6 +42,8 @@ proc kit_header {seed} {
 # the amplifier output; swap exchanges the amplifier inputs. The amplifier
 # is biased from the pass replica, so with the pass follower off it would
 # have no bias at all. The opened copy feeds nb 0.3 uA to keep it live.
+# With the kit's self-heating the solver finds no operating point here, so
+# each level is a 40 us transient that starts with the pass gate at 2.2 V.
 proc loop_sign {name swap} {
     global root folder
     set core [read_text [file join $root cells bandgap.spice]]
@@ -64,14 +66,15 @@ proc loop_sign {name swap} {
         ".param  vcore = 1.20"
         "Vforce  vref  0     {vcore}"
         "Xdut    vdd   0     vref  bandgap"
+        ".ic     v(xdut.pg)=2.2"
         ".control"
-        "op"
-        "let pg_low = v(xdut.pg)"
+        "tran 10n 40u uic"
+        "let pg_low = v(xdut.pg)\[length(v(xdut.pg)) - 1\]"
         "print pg_low"
         "alterparam vcore = 1.28"
         "reset"
-        "op"
-        "let pg_high = v(xdut.pg)"
+        "tran 10n 40u uic"
+        "let pg_high = v(xdut.pg)\[length(v(xdut.pg)) - 1\]"
         "print pg_high"
         ".endc"
         ".end"

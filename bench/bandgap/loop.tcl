@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] .. .. design spice_lib.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. design netlist_lib.tcl]
 
 namespace eval loop {
     variable options [dict create \
@@ -19,202 +20,7 @@ namespace eval loop {
     variable sweep {dec 50 10m 1g}
 }
 
-# ---- netlist ---------------------------------------------------------------
-
-proc loop::read_file {path} {
-    if {![file isfile $path]} {
-        error "no netlist at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Words of a logical line, with spaces around "=" removed, so that quoted
-# and braced values stay whole.
-proc loop::words {text} {
-    regsub -all {\s*=\s*} $text = text
-    return [regexp -all -inline {(?:[^\s'\{]+|'[^']*'|\{[^\}]*\})+} $text]
-}
-
-# Logical lines of the netlist text, continuation lines joined and inline
-# comments dropped, each as {number text} with the number of its first line.
-proc loop::logical_lines {text} {
-    set lines {}
-    set number 0
-    foreach raw [split [string map {\r ""} $text] \n] {
-        incr number
-        regsub {(^|\s)[;$].*$} $raw {} raw
-        set trimmed [string trim $raw]
-        if {[string index $trimmed 0] eq "+"} {
-            if {[llength $lines] == 0} {
-                error "netlist line $number continues no line"
-            }
-            lassign [lindex $lines end] first previous
-            lset lines end [list $first "$previous [string range $trimmed 1 end]"]
-            continue
-        }
-        lappend lines [list $number $trimmed]
-    }
-    return $lines
-}
-
-# Parses the netlist into a dict: lines (logical lines), subckts (name to
-# ports, the index of its .ends line and its elements), top (elements
-# outside any subckt). Each element is {index name nodes model}, lower case.
-proc loop::parse {text} {
-    set lines [logical_lines $text]
-    set subckts [dict create]
-    set top {}
-    set current ""
-    set index -1
-    foreach line $lines {
-        incr index
-        lassign $line number body
-        if {$body eq "" || [string index $body 0] eq "*"} {
-            continue
-        }
-        set words [words [string tolower $body]]
-        set first [lindex $words 0]
-
-        if {$first eq ".subckt"} {
-            if {$current ne ""} {
-                error "netlist line $number: .subckt inside $current"
-            }
-            set current [lindex $words 1]
-            if {$current eq "" || [string first = $current] >= 0} {
-                error "netlist line $number: .subckt without a name"
-            }
-            if {[dict exists $subckts $current]} {
-                error "netlist line $number: subckt $current defined twice"
-            }
-            set ports {}
-            foreach word [lrange $words 2 end] {
-                if {$word eq "params:" || [string first = $word] >= 0} {
-                    break
-                }
-                lappend ports $word
-            }
-            dict set subckts $current [dict create ports $ports ends -1]
-            set elements($current) {}
-            continue
-        }
-        if {$first eq ".ends"} {
-            if {$current eq ""} {
-                error "netlist line $number: .ends without .subckt"
-            }
-            set name [lindex $words 1]
-            if {$name ne "" && $name ne $current} {
-                error "netlist line $number: .ends $name closes $current"
-            }
-            dict set subckts $current ends $index
-            set current ""
-            continue
-        }
-        if {$first eq ".end"} {
-            error "netlist line $number: .end inside the netlist"
-        }
-        if {[string index $first 0] eq "."} {
-            continue
-        }
-        if {![string is alpha [string index $first 0]]} {
-            error "netlist line $number is no SPICE line: [string range $body 0 40]"
-        }
-
-        set element [list $index $first {} ""]
-        if {[string index $first 0] eq "x"} {
-            set nodes {}
-            foreach word [lrange $words 1 end] {
-                if {[string first = $word] >= 0} {
-                    break
-                }
-                lappend nodes $word
-            }
-            if {[llength $nodes] < 2} {
-                error "netlist line $number: instance $first names no subckt"
-            }
-            set element [list $index $first [lrange $nodes 0 end-1] [lindex $nodes end]]
-        } elseif {[llength $words] < 3} {
-            error "netlist line $number: element $first has fewer than two nodes"
-        } else {
-            set element [list $index $first [lrange $words 1 2] ""]
-        }
-        if {$current eq ""} {
-            lappend top $element
-        } else {
-            lappend elements($current) $element
-        }
-    }
-    if {$current ne ""} {
-        error "netlist: subckt $current has no .ends"
-    }
-    foreach name [dict keys $subckts] {
-        dict set subckts $name elements $elements($name)
-    }
-    return [dict create lines $lines subckts $subckts top $top]
-}
-
 # ---- probe site --------------------------------------------------------------
-
-# Every element below the top cell, as {path subckt element nets}, with nets
-# as flat names (a port of the top cell by its own name, any other net as
-# path/net). Instances of subckts of the netlist are listed and entered.
-proc loop::flatten {netlist cell} {
-    set subckts [dict get $netlist subckts]
-    if {![dict exists $subckts $cell]} {
-        error "no subckt $cell in the netlist"
-    }
-    set map [dict create]
-    foreach port [dict get $subckts $cell ports] {
-        dict set map $port $port
-    }
-    set visits {}
-    walk $subckts $cell {} $map visits
-    return $visits
-}
-
-proc loop::walk {subckts subckt path map visitsName} {
-    upvar 1 $visitsName visits
-    if {[llength $path] > 50} {
-        error "subckt $subckt: hierarchy deeper than 50, or a subckt that holds itself"
-    }
-    foreach element [dict get $subckts $subckt elements] {
-        lassign $element index name nodes model
-        set nets {}
-        foreach node $nodes {
-            if {$node eq "0" || $node eq "gnd"} {
-                lappend nets 0
-            } elseif {[dict exists $map $node]} {
-                lappend nets [dict get $map $node]
-            } else {
-                lappend nets [join [concat $path $node] /]
-            }
-        }
-        lappend visits [list $path $subckt $element $nets]
-        if {$model eq "" || ![dict exists $subckts $model]} {
-            continue
-        }
-        set ports [dict get $subckts $model ports]
-        if {[llength $ports] != [llength $nets]} {
-            error "instance $name of $subckt has [llength $nets] nodes, subckt $model has [llength $ports] ports"
-        }
-        set inner [dict create]
-        foreach port $ports net $nets {
-            dict set inner $port $net
-        }
-        walk $subckts $model [concat $path $name] $inner visits
-    }
-}
-
-# every local net name of a subckt
-proc loop::nets_of {netlist subckt} {
-    set nets [dict get $netlist subckts $subckt ports]
-    foreach element [dict get $netlist subckts $subckt elements] {
-        lappend nets {*}[lindex $element 2]
-    }
-    return [lsort -unique $nets]
-}
 
 # Finds the pass device and its replica and the one instance path to the
 # subckt that holds them. Returns {subckt path devices}, devices as element
@@ -233,7 +39,7 @@ proc loop::probe_site {netlist options} {
     # nets present at all
     set known {}
     dict for {name subckt} $subckts {
-        lappend known {*}[nets_of $netlist $name]
+        lappend known {*}[netlist::nets_of $netlist $name]
     }
     foreach element [dict get $netlist top] {
         lappend known {*}[lindex $element 2]
@@ -291,7 +97,7 @@ proc loop::probe_site {netlist options} {
     }
 
     # one instance path from the top cell
-    set visits [flatten $netlist $cell]
+    set visits [netlist::flatten $netlist $cell]
     set devices [lmap item $found {lindex $item 1 0}]
     set paths {}
     foreach visit $visits {
@@ -365,7 +171,7 @@ proc loop::probe_lines {gate} {
 }
 
 proc loop::check_names {netlist holder} {
-    set nets [nets_of $netlist $holder]
+    set nets [netlist::nets_of $netlist $holder]
     foreach net {probe_drive probe_join probe_load} {
         if {$net in $nets} {
             error "subckt $holder already has a net $net"
@@ -390,7 +196,7 @@ proc loop::cells_text {netlist holder devices gate} {
         incr index
         set body [lindex $line 1]
         if {$index in $devices} {
-            set words [words $body]
+            set words [netlist::words $body]
             lset words 2 probe_load
             set body [join $words " "]
         }
@@ -459,6 +265,10 @@ proc loop::deck {netlist header site options cload} {
     }
     append text \n
     append text [cells_text $netlist $holder $devices $gate]\n
+
+    # The operating point comes from a 20 us transient from the zero state
+    # (optran), because Newton meets a NaN in the npn13G2 self-heating
+    # network.
     append text [join [list \
         "Vdd    vdd   0     {vdd}" \
         "Xdut   [join $nets { }]  $cell" \
@@ -468,6 +278,7 @@ proc loop::deck {netlist header site options cload} {
         "* Both runs share one parse of the deck, so mismatch samples are" \
         "* drawn once, and only the ac magnitudes change between them." \
         ".control" \
+        "optran 0 0 0 10n 20u 0" \
         "ac $sweep" \
         "let vx = $drive" \
         "let vy = $load" \
@@ -494,52 +305,12 @@ proc loop::deck {netlist header site options cload} {
 
 # ---- ngspice run -----------------------------------------------------------
 
-# Runs loop.sp in dir beside a copy of the kit's .spiceinit. The kit's rppd
-# model prints a debug line on every Newton step outside its vmax, over a
-# million lines at some operating points, so those lines are counted and
-# left out of ngspice.log.
+# Runs loop.sp in dir beside a copy of the kit's .spiceinit.
 proc loop::run {dir} {
     spice::setup
     spice::install $dir
     file delete [file join $dir loop.dat]
-
-    set log    [file join $dir ngspice.log]
-    set errors [file join $dir ngspice.err]
-    set previous [pwd]
-    cd $dir
-    set failed [catch {
-        set pipe [open |[list ngspice -b loop.sp 2> $errors] r]
-        set output [open $log w]
-        set dropped 0
-        while {[gets $pipe line] >= 0} {
-            if {[string match "OSDI(debug)*" $line]} {
-                incr dropped
-            } else {
-                puts $output $line
-            }
-        }
-        puts $output "* $dropped OSDI debug lines left out"
-        close $output
-        close $pipe
-    } message]
-    cd $previous
-
-    set lines {}
-    foreach file [list $log $errors] {
-        if {[file isfile $file]} {
-            set channel [open $file]
-            lappend lines {*}[split [read $channel] \n]
-            close $channel
-        }
-    }
-    foreach line $lines {
-        if {[string match -nocase error* [string trim $line]]} {
-            error "ngspice says [string trim $line] (see $log)"
-        }
-    }
-    if {$failed} {
-        error "ngspice failed: [lindex [split $message \n] 0] (see $log)"
-    }
+    set log [spice::batch $dir loop.sp]
     if {![file isfile [file join $dir loop.dat]]} {
         error "ngspice wrote no loop.dat (see $log)"
     }
@@ -686,7 +457,7 @@ proc loop::main {arguments} {
 
     set cload [load_capacitance]
 
-    set netlist [parse [read_file $env(SIGNOFF_NETLIST)]]
+    set netlist [netlist::parse [netlist::read_file $env(SIGNOFF_NETLIST)]]
     set site [probe_site $netlist $options]
     set channel [open [file join $dir loop.sp] w]
     puts -nonewline $channel [deck $netlist $header $site $options $cload]

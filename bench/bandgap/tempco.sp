@@ -8,7 +8,11 @@ Xdut   vdd   0     vref  bandgap
 Cload  vref  0     10p
 Rload  vref  0     1meg
 
+* bench/bandgap/tempco.tcl seeds the sweep with the power-up operating
+* point. The first point skips the plain Newton iteration, which meets a
+* NaN in the npn13G2 self-heating network.
 .control
+option noopiter
 dc temp -40 125 5
 let count = length(v(vref))
 let vmin = minimum(v(vref))

@@ -21,6 +21,9 @@ the datasheet "COBRIL bandgap sizing".
 `make check-rings` and `make check-centroid` run the library's own layout
 checks on the built cells: every guard ring closed, tied and around every
 device, and every matched group of an array on one common centroid.
+`make check-models` holds every MOS and npn13G2 of the schematics to the
+valid ranges in its model card's header (L, W per finger, Nx) and refuses
+any setting of selft, so that the schematics keep the kit's self-heating.
 
 `make signoff` runs `signoff run` on each configuration in signoff/. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
