@@ -5,12 +5,16 @@
 .subckt bandgap_amp vdd vss inp inn vref pg nb pb ncas pcas
 
 * ---- input pair and tail ----------------------------------------------------
-* The pair's well is tied to the tail. On vdd its source-bulk voltage was
-* 1.93 V, over the 1.6 V of the model card. Devices longer than the model's
-* 10 um are series stacks of equal devices, here and below.
+* The pair's well sits on pcas, about 1.2 V below VDD. On VDD its
+* source-bulk voltage reached 1.93 V, over the 1.6 V of the model card; on
+* pcas it stays from 0.2 to 1.1 V over the corners. Tied to the tail, the
+* pair lost its body effect, the tail fell by 0.7 V, the folding nodes had
+* to sit near 0.6 V, and the supply rejection at 1 kHz fell to 51.4 dB at
+* ff_bcs and 125 C. Devices longer than the model's 10 um are series
+* stacks of equal devices, here and below.
 XMT     tail  pb    vdd   vdd   sg13_hv_pmos w=4u   l=8u  ng=1
-XM1     f1    inp   tail  tail  sg13_hv_pmos w=80u  l=5u  ng=8
-XM2     f2    inn   tail  tail  sg13_hv_pmos w=80u  l=5u  ng=8
+XM1     f1    inp   tail  pcas  sg13_hv_pmos w=80u  l=5u  ng=8
+XM2     f2    inn   tail  pcas  sg13_hv_pmos w=80u  l=5u  ng=8
 
 * ---- folding sinks and NMOS cascodes ----------------------------------------
 XMS1_1  f1    nb    s1_1  vss   sg13_hv_nmos w=12u  l=8u  ng=2
@@ -46,16 +50,24 @@ XMPN    nb    pr    vdd   vdd   sg13_hv_pmos w=2u   l=8u  ng=1
 XMB     nb    nb    vss   vss   sg13_hv_nmos w=2u   l=8u  ng=1
 XMBP    pb    nb    vss   vss   sg13_hv_nmos w=2u   l=8u  ng=1
 XMPB    pb    pb    vdd   vdd   sg13_hv_pmos w=2u   l=8u  ng=1
-* Two diodes put ncas near 2 V and the folding nodes near 1 V, below the
-* input pair's tail at every corner. ncas is fed from pr and carries no
+* Two diodes (the upper one a stack) put ncas near 1.8 V and the folding
+* nodes near 1 V, below the input pair's tail at every corner. With a
+* 2 um upper diode the folding nodes sat near 0.6 V and the supply
+* rejection fell by 4 to 11 dB at ff_bcs. ncas is fed from pr and carries no
 * capacitor, so that it is up as soon as the pass follower conducts. Fed
 * from pb with the 0.6 pF of the PMOS pass revision, it rose 2 us late at
 * power-up, the cascodes stayed off, and nothing held the pass gate down.
 XMBN    ncas  pr    vdd   vdd   sg13_hv_pmos w=1u   l=8u  ng=1
-XMCN    ncas  ncas  ncs   vss   sg13_hv_nmos w=1u   l=2u  ng=1
+XMCN_1  ncas  ncas  cn1   vss   sg13_hv_nmos w=1u   l=10u ng=1
+XMCN_2  cn1   ncas  ncs   vss   sg13_hv_nmos w=1u   l=10u ng=1
 XMCN0   ncs   ncs   vss   vss   sg13_hv_nmos w=4u   l=4u  ng=1
-XMBK    pcas  nb    vss   vss   sg13_hv_nmos w=1u   l=8u  ng=1
-XMKP    pcas  pcas  vdd   vdd   sg13_hv_pmos w=1u   l=10u ng=1
+* pcas also holds the input pair's well. From the forced zero state the
+* tail's rise lifted pcas through the well's junctions to 0.6 V above VDD,
+* the load cascodes stayed off until it came down, and Vref then peaked at
+* 2.29 V. With four times the current (1 um devices before) pcas comes
+* down within the start-up.
+XMBK    pcas  nb    vss   vss   sg13_hv_nmos w=4u   l=8u  ng=1
+XMKP    pcas  pcas  vdd   vdd   sg13_hv_pmos w=4u   l=10u ng=1
 
 * ---- compensation -----------------------------------------------------------
 * The pass gate is the dominant pole. The capacitor goes to vss because the

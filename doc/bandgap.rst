@@ -92,7 +92,7 @@ given as the number of devices times their length.
 name    type  W (um)   L (um)  ng    role
 ======  ====  =======  ======  ====  ==========================================
 XMT     pmos  4        8       1     tail
-XM1/2   pmos  80       5       8     input pair, bulk on the tail
+XM1/2   pmos  80       5       8     input pair, bulk on pcas
 XMS1/2  nmos  12       4 x 8   2     folding sinks
 XMC1/2  nmos  4        2       1     NMOS cascodes
 XML1/2  pmos  40       8       4     cascoded load
@@ -105,10 +105,10 @@ XMB     nmos  2        8       1     nb diode
 XMBP    nmos  2        8       1     pb current
 XMPB    pmos  2        8       1     pb diode
 XMBN    pmos  1        8       1     ncas current from pr
-XMCN    nmos  1        2       1     upper ncas diode
+XMCN    nmos  1        2 x 10  1     upper ncas diode
 XMCN0   nmos  4        4       1     lower ncas diode
-XMBK    nmos  1        8       1     pcas current
-XMKP    pmos  1        10      1     pcas diode
+XMBK    nmos  4        8       1     pcas current
+XMKP    pmos  4        10      1     pcas diode, holds the pair's well
 XCC     cmim  18 x 18                compensation, pass gate to vss
 ======  ====  =======  ======  ====  ==========================================
 
@@ -139,7 +139,10 @@ Fed from pb with a 0.6 pF capacitor, as in the current-buffer revision
 (the PMOS pass device that the follower replaced), ncas rose
 2 us late at power-up, the cascodes stayed off and nothing held the pass
 gate down. The input pair, sinks and loads are sized for the offset of
-section 4.3 and are those of the current-buffer revision. No bleed device feeds the
+section 4.3 and are those of the current-buffer revision. The pair's well
+sits on pcas, not on its tail, because with the well on the tail the
+folding nodes lost their headroom and the supply rejection fell to 51.4 dB
+(section 4.10). No bleed device feeds the
 bias: with one, the amplifier biased itself from the zero state and started
 the block without the start-up (section 4.5). The pull-up chain's gates sit
 on Vref, so that its current falls as Vref rises and each of its devices
@@ -163,16 +166,21 @@ core node                       0.8370 V
 Q1 node and R2/R3 junction      0.5984 V
 Q2 node                         0.5434 V
 pass gate                       2.168 V
+tail                            1.506 V
+folding nodes                   0.984 V
+ncas                            1.864 V
+pcas and the pair's well        2.067 V
 pass current                    10.13 uA
 replica current                 0.84 uA
 Q1 branch current               2.91 uA
 tail current                    1.68 uA
 sink current (each)             1.38 uA
+pcas current (XMBK)             1.78 uA
 start-up sense current          0.276 uA
 threshold current (XMTH)        0.046 uA
 clamp current (XMCL)            0.230 uA
 pull-up current                 0.6 fA
-supply current                  16.3 uA
+supply current                  17.7 uA
 ==============================  ==========
 
 The sense current is the start-up's copy of the Q1 current, set by the
@@ -196,11 +204,11 @@ corner.
 ========  ====  ========  ==========  ========  =========  ========  ===========  ========
 corner    VDD   Vref (V)  tc (ppm/K)  Idd (uA)  PSRR (dB)  PM (deg)  settle (us)  Q1 (uA)
 ========  ====  ========  ==========  ========  =========  ========  ===========  ========
-tt        3.3   1.2411    6.25        18.7      67.3       84.0      8.73         2.23
-ss_wcs    3.0   1.2476    23.64       17.1      66.2       83.9      11.11        2.03
-ff_bcs    3.6   1.2370    12.10       20.6      65.4       84.0      7.30         2.46
-sf        3.3   1.2411    6.22        18.7      67.3       83.9      8.39         2.23
-fs        3.3   1.2411    6.28        18.7      67.4       84.0      9.10         2.23
+tt        3.3   1.2411    6.25        20.6      65.3       85.7      11.41        2.23
+ss_wcs    3.0   1.2476    23.35       18.8      64.2       85.8      13.95        2.03
+ff_bcs    3.6   1.2370    12.03       22.7      62.8       86.1      9.90         2.46
+sf        3.3   1.2411    6.22        20.6      65.3       85.6      11.03        2.23
+fs        3.3   1.2411    6.28        20.5      65.7       85.9      11.83        2.23
 ========  ====  ========  ==========  ========  =========  ========  ===========  ========
 
 Idd and settle are the greatest of the three temperatures, and PSRR, PM
@@ -222,8 +230,8 @@ are summarized below.
 =====================  =========  =========  =========  ===================
 figure                 least      greatest   sigma      outside the limit
 =====================  =========  =========  =========  ===================
-Vref at 27 C (V)       1.2192     1.2578     0.0085     0 of 40
-tc (ppm/K)             6.11       36.75                 0 of 40 above 50
+Vref at 27 C (V)       1.2285     1.2596     0.0080     0 of 40
+tc (ppm/K)             6.33       35.01                 0 of 40 above 50
 =====================  =========  =========  =========  ===================
 
 vref_mc and tc_box_mc are met. npn13G2 saturation-current mismatch tilts
@@ -294,11 +302,11 @@ section 4.1, with the bench's 10 pF, are listed below.
 corner    PM (deg)            crossover (kHz)       T at 1 kHz (dB)
           -40 / 27 / 125 C    -40 / 27 / 125 C      -40 / 27 / 125 C
 ========  ==================  ====================  ====================
-tt        84.0 / 85.0 / 85.7  284 / 261 / 237       49.7 / 49.0 / 48.1
-ss_wcs    83.9 / 84.8 / 85.5  238 / 219 / 198       48.1 / 47.4 / 46.5
-ff_bcs    84.0 / 85.1 / 85.9  342 / 315 / 286       51.4 / 50.6 / 49.7
-sf        83.9 / 84.9 / 85.7  287 / 263 / 238       49.8 / 49.1 / 48.2
-fs        84.0 / 85.0 / 85.8  281 / 259 / 235       49.6 / 48.9 / 48.0
+tt        85.7 / 86.5 / 87.6  237 / 208 / 186       48.0 / 47.0 / 45.9
+ss_wcs    85.8 / 86.6 / 87.4  189 / 172 / 155       46.0 / 45.2 / 44.2
+ff_bcs    86.1 / 86.5 / 87.1  275 / 257 / 231       49.4 / 48.9 / 47.9
+sf        85.6 / 86.5 / 87.4  231 / 210 / 188       47.8 / 47.0 / 46.0
+fs        85.9 / 86.9 / 87.7  225 / 205 / 188       47.6 / 46.8 / 46.0
 ========  ==================  ====================  ====================
 
 The compensation capacitor makes the pass gate the dominant pole, and the
@@ -350,14 +358,14 @@ figures below (least or greatest of -40, 27 and 125 C).
 ========  ==============  =====================  ==================
 corner    settle (us)     Q1 current (uA)        sense VCE peak (V)
 ========  ==============  =====================  ==================
-tt        6.38 to 8.73    2.23 to 3.83           0.343
-ss_wcs    8.72 to 11.11   2.03 to 3.15           0.338
-ff_bcs    4.94 to 7.30    2.46 to 4.24           0.350
-sf        6.02 to 8.39    2.23 to 3.83           0.343
-fs        6.92 to 9.10    2.23 to 3.82           0.343
+tt        8.67 to 11.41   2.23 to 3.83           0.332
+ss_wcs    10.82 to 13.95  2.03 to 3.49           0.326
+ff_bcs    6.42 to 9.90    2.46 to 4.24           0.337
+sf        8.42 to 11.03   2.23 to 3.83           0.331
+fs        8.95 to 11.83   2.23 to 3.83           0.332
 ========  ==============  =====================  ==================
 
-The start-up sense npn13G2 peaks at 0.350 V of VCE, within its 1.6 V
+The start-up sense npn13G2 peaks at 0.337 V of VCE, within its 1.6 V
 rating. Vref and the supply current in both starts are in section 4.8.
 
 With the start-up pull-up opened (fault startup_open), the least Q1
@@ -463,11 +471,11 @@ below, as the least or greatest of -40, 27 and 125 C and of both runs.
 ========  ==============  ===============  ==================
 corner    Vref end (V)    Vref peak (V)    supply peak (uA)
 ========  ==============  ===============  ==================
-tt        1.240 to 1.241  1.242 to 1.245   15 to 26
-ss_wcs    1.245 to 1.250  1.247 to 1.251   17 to 21
-ff_bcs    1.235 to 1.237  1.237 to 1.288   21 to 33
-sf        1.240 to 1.241  1.242 to 1.251   15 to 24
-fs        1.240 to 1.241  1.241 to 1.243   15 to 21
+tt        1.240 to 1.241  1.242 to 1.243   16 to 21
+ss_wcs    1.245 to 1.250  1.246 to 1.251   16 to 19
+ff_bcs    1.235 to 1.237  1.239 to 1.240   21 to 29
+sf        1.240 to 1.241  1.242 to 1.244   16 to 22
+fs        1.240 to 1.241  1.242 to 1.243   16 to 21
 ========  ==============  ===============  ==================
 
 The pull-up raises the pass gate at a rate set by its current and the
@@ -519,6 +527,191 @@ The runs of attempts 2 and 3 were made on scratch copies of the project
 (``signoff run signoff/bandgap.toml`` and ``signoff sim``, 2026-12-26) and
 are not committed.
 
+4.9 Model ranges, ratings and saturation
+----------------------------------------
+
+**Model ranges.** The sg13_hv model card is valid for L from 0.45 to
+10 um, and every MOS device of the cells is within it: the longer devices
+of earlier revisions (XMTH 320 um, XMS1/2 32 um, XMCN 20 um, XMB, XMBP and
+XMBK 16 um) are series stacks of equal devices of at most 10 um.
+``make check-models`` (check/model_range.tcl) reads the L, W and Nx ranges
+from the headers of the kit's model cards, fails on any device outside
+them and on any setting of selft, and prints the kit parts it has no range
+for.
+
+The npn13G2 card states its model valid for VBE from 0.65 to 0.96 V and
+VCE from 0.4 to 2.0 V, fitted to forward Gummel data from 0.3 to 1.04 V at
+27 C. The core runs its units well below that range. The operating points
+below are at tt and 3.3 V, from the psrr deck's transient operating point
+with a 0 V source in series with the last unit of R1 and of R2 (scratch
+run of the committed cells, 2026-12-26). The Q1 figure includes the base
+current of the nine sense units, whose bases sit on the Q1 node.
+
+=====  ===================  ==========  ===================  ==========
+T (C)  Q1 current per unit  Q1 VBE (V)  Q2 current per unit  Q2 VBE (V)
+=====  ===================  ==========  ===================  ==========
+-40    61.9 nA              0.700       7.73 nA              0.658
+27     79.9 nA              0.598       9.99 nA              0.543
+125    106.3 nA             0.442       13.3 nA              0.368
+=====  ===================  ==========  ===================  ==========
+
+So VBE lies from 0.37 to 0.70 V, mostly below the card's valid range, and
+the diode-connected units and the start-up sense (VCE at most 0.337 V,
+section 4.5) sit below its VCE range as well. The model is used outside the
+data it was fitted to, and the Vref and tc figures carry that uncertainty
+until silicon or the kit's own data say otherwise.
+
+**Voltage ratings.** The soa bench (bench/bandgap/soa.tcl) reads the
+ratings of each model from the v.._max parameters of the kit's model cards
+(sg13_hv: VGS, VGD, VGB and VDS 3.0 V, VSB and VDB 1.6 V; npn13G2: VBE
+1.6 V, VBC 5.1 V and VCE 1.6 V, the maximum that the card's header also
+states), runs the
+transient operating point of section 5, and prints margin_mv, the least of
+rating minus |V| over every terminal pair of every device, for the stretch
+row soa_margin. It writes the ten worst devices (soa_worst.txt), the least
+margin of each rating (soa_ratings.txt) and the saturation scan
+(saturation.txt) to its run folder. The least margin of each rating over the
+five corners and three temperatures of the sign-off run of section 4.1 is
+listed below.
+
+=======  ===========  ==============  ===============
+rating   least (mV)   device          where
+=======  ===========  ==============  ===============
+VDS      201.6        XMPN            ff_bcs, 125 C
+VGS      635.3        XMPU_12         ff_bcs, 125 C
+VGD      635.3        XMPU_12         ff_bcs, 125 C
+VGB      493.0        XMINC           ff_bcs, -40 C
+VSB      -116.0       XMINC           ff_bcs, -40 C
+VDB      -2000.0      XMP             ff_bcs, -40 C
+VCE      895.5        Q1 unit         ss_wcs, -40 C
+VBE      895.5        Q1 unit         ss_wcs, -40 C
+VBC      4556.3       XQS_1           ss_wcs, -40 C
+=======  ===========  ==============  ===============
+
+The devices of the review are within their ratings at every corner and
+temperature: XMTH's top device sees 2.18 V drain-source at ff_bcs and
+125 C (3.54 V before the stack), XMCL 0.48 V gate-drain there (3.16 V from
+VDD), and the input pair 0.19 to 0.99 V source-bulk (1.93 V with the well
+on VDD), read from the psrr decks' operating points of the same run. The
+pair's source-bulk voltage is positive in every case, so the well never
+forward-biases the sources at the operating point. The inverter XMIN sees
+1.63 to 1.72 V at ff_bcs under its cascode, where it held the whole supply.
+The margin was compared once with a hand reading: at ff_bcs and 125 C the
+psrr deck's operating point puts nb at 0.8016 V, so XMPN, with its source
+on the 3.6 V supply, sees 2.7984 V and keeps 201.6 mV to 3.0 V, the
+bench's figure.
+
+Two ratings stay exceeded, and the devices are named here:
+
+* **VDB, 1.6 V, every corner.** The card gives the drain-bulk junction the
+  1.6 V of the source-bulk rating. Read as the card writes it, no 3.3 V
+  circuit of these devices can meet it: the pass follower's drain is VDD by
+  function (3.6 V at ff_bcs, -2000 mV), and the drains of XMINC (the
+  inverter output while the pull-up is off), XMC1 and XMC2 (the load
+  side of the folded cascode), XMR, XMBP and XMBK (drains on PMOS diodes
+  near VDD), XMTH's top device, XMPN and XMT (PMOS drains more than 1.6 V
+  below VDD) and, in some cases, the upper ncas diode exceed it. soa_margin
+  is therefore negative at every corner (-2000 to -1400 mV); it is a stretch
+  row and gates nothing. Whether the kit means this rating for the
+  drain-bulk junction of its 3.3 V devices was not settled here.
+* **VSB of XMINC, 1.6 V, ff_bcs.** The inverter cascode's gate is on pb,
+  which sits near VDD in the zero state, when the inverter must pull gpu
+  down. At the operating point XMINC carries only leakage, and its source
+  rises to pb less a threshold, 1.716 V at ff_bcs and -40 C (116 mV over)
+  and 1.631 V at 125 C. A lower gate node would leave the inverter off in
+  the zero state; a small device holding inc down was not tried.
+
+**Saturation.** The soa bench also prints VDS - VDSAT, with VDSAT from the
+model's own output, of every device named in its -saturated list (the
+tail, pair, top device of each stack, cascodes, loads, pass device and
+replica, and every bias diode and mirror), and sat_margin_mv, the least.
+XMSC, the start-up cascode above the sense, is in triode by design at the
+operating point (its gate on the core node holds the sense's collector
+near 0.3 V) and is not listed. The least margin of each listed device in
+the sign-off run of section 4.1 is below 100 mV only for these:
+
+========  ===========  ===========================  =========================
+device    least (mV)   where                        cases below 100 mV
+========  ===========  ===========================  =========================
+XMK1      -75.0        ff_bcs, 125 C                the five corners at 125 C
+XM1/XM2   81.7         ss_wcs, 125 C                that case only
+========  ===========  ===========================  =========================
+
+Every other listed device keeps at least 158 mV (XML1 and XML2 at ss_wcs
+and -40 C; 54 mV there before pcas was lowered). XMK1, the load cascode on
+the diode side, shares the load's gate-source voltage (0.54 V at ff_bcs
+and 125 C) with XML1, whose margin pcas was set to keep, and at 125 C
+there is not room for both. The supply rejection in those cases stays at
+least 62.8 dB and the phase margin at least 85.6 degrees. The input pair's
+82 mV at ss_wcs and 125 C comes from the folding nodes near 1 V, which the
+supply rejection needs (section 4.10).
+
+**Start-up draw.** The clamp XMCL carries the sense current less XMTH's
+current, 0.23 uA at tt and 27 C, so that gpd stays near 0.3 V and the sense
+keeps its VCE. Without a clamp gpd falls until the sense saturates. It is
+fed from Vref, which the pass follower supplies, so its current stays in
+the block's supply current. It can only be reduced with the sense current,
+which must exceed XMTH's current at every corner to release the pull-up,
+so it stays.
+
+4.10 The pair's well and the supply rejection
+---------------------------------------------
+
+The review asked for the input pair's well on its source node, the tail.
+With the well there, the stacks of section 4.9 and the kit's self-heating,
+a sign-off run of an intermediate step (scratch copy, 2026-12-26) met
+every binding row but psrr_1k, which fell to 62.7, 58.2 and 51.4 dB at
+ff_bcs and -40, 27 and 125 C (63.1 dB at tt and 125 C). The loop gain at
+1 kHz was unchanged (47.1 dB at ff_bcs and 125 C, against 47.7 dB before),
+so the supply reached the pass gate more strongly. Without body effect the
+pair's tail sat only a source-gate voltage above the Q1 node (0.93 V at
+ff_bcs and 125 C, 1.66 V with the well on VDD), and the folding nodes had
+to sit near 0.61 V below it. The scratch runs below (``signoff sim
+signoff/bandgap.toml psrr`` on copies of the project, 2026-12-26) show that
+the rejection follows the folding nodes' level, not the well as such:
+
+======================================================  ==============  =====================
+change from that step                                   folding nodes   PSRR at ff_bcs (dB)
+                                                        at 125 C (V)    -40 / 27 / 125 C
+======================================================  ==============  =====================
+none (well on the tail, upper ncas diode 1 x 2 um)      0.61            62.7 / 58.2 / 51.4
+well on VDD                                             0.61            61.5 / 58.4 / 51.9
+well on VDD, upper ncas diode 1 x 8 um                  0.78            - / - / 57.4
+well on VDD, upper ncas diode 2 x 10 um                 0.95 at 27 C    67.0 / 66.1 / no op
+well on the tail, upper ncas diode 2 x 10 um            not read        71.2 / 68.1 / 15.5
+well on pcas, upper ncas diode 2 x 10 um                0.96            66.1 / 65.3 / 63.3
+======================================================  ==============  =====================
+
+Restoring other changes of this revision one at a time did not move the
+125 C figure by more than 1.3 dB: XMKP at 2 x 10 um, NMOS cascodes of
+4 x 4, 4 x 8, 8 x 8 or 2 x 10 um, and a tail source of twice the length.
+Splitting the supply by device group at ff_bcs and 125 C (a 0 V source with
+the ac stimulus in the supply pins of one group at a time) put the
+difference in the PMOS load and its cascodes, -50.6 dB alone against
+-66.9 dB on the revision before, with the other groups largely cancelling
+each other; the mechanism behind the dependence on the folding nodes was
+not pinned down further. "No op" is a transient operating point that
+stopped with a time step too small. With the well on the tail and the
+taller ncas the folding nodes were not read; the tail sits near 0.93 V at
+ff_bcs and 125 C, and the 15.5 dB suggest that the pair had lost its
+drain-source voltage.
+
+The well therefore sits on pcas, about 1.2 V below VDD, which restores most
+of the body effect and keeps the source-bulk voltage from 0.19 to 0.99 V
+(section 4.9), and the upper ncas diode is a stack of two 10 um devices.
+On pb the least figure was 60.3 dB (ss_wcs, 125 C) and on pr 63.2 dB, over
+the five corners. With the well on pcas and the 1 um pcas devices of the
+step before, the sign-off run of that step (scratch copy) missed
+startup_peak: from the forced zero state the tail's rise lifted pcas
+through the well's junctions to 0.6 V above VDD, the load cascodes stayed
+off for about 6 us, and Vref peaked at 2.29 V (ff_bcs, -40 C; 10 of 30
+cases above 1.5 V). On pr the peak was 1.54 V (ff_bcs, 27 C). Four times
+the pcas current (XMKP 4 x 10 um, XMBK 4 x 8 um, the same ratio) brought
+the peak to 1.251 V at most, at 1.34 uA more supply current, and a separate
+well-bias branch of twice the pcas current gave 1.253 V in the four cases
+run (tt and ff_bcs, -40 and 27 C); the first needs no new net and was
+taken.
+
 5 Simulation settings
 =====================
 
@@ -540,13 +733,14 @@ selft in the cells. With self-heating the solver's own search for the
 operating point (a Newton iteration, then gmin and source stepping) meets
 a NaN in the model's temperature limiting function at its first iteration.
 On the revision before this one it still converged (Vref 1.241058 V at tt
-and 27 C). On the cells of this revision at tt and 27 C it had not finished after 15
-minutes, and each of three changes alone (the pair's well on its tail, the
-stacks in the amplifier, the inverter cascode) was enough for that. A
-reltol of 1e-3, a .nodeset of Vref alone and a gmin of 1e-10 on those
-cells, and 100 fixed gmin steps and skipping the first iteration
-(noopiter) with the well change alone, each failed or did not finish.
-These were scratch runs of 2026-12-26, not committed.
+and 27 C). On an intermediate step of this revision, with the pair's well
+on its tail, at tt and 27 C it had not finished after 15 minutes, and each
+of three changes alone (that well tie, the stacks in the amplifier, the
+inverter cascode) was enough for that. A reltol of 1e-3, a .nodeset of
+Vref alone and a gmin of 1e-10 on those cells, and 100 fixed gmin steps
+and skipping the first iteration (noopiter) with the well change alone,
+each failed or did not finish. These were scratch runs of 2026-12-26, not
+committed, and the search was not tried again on the committed cells.
 
 The dc, psrr, loop and soa benches therefore find their operating point by
 ngspice's transient operating point (``optran 0 0 0 10n 20u 0``): a 20 us
