@@ -398,7 +398,7 @@ the comparison has not been made for it.
 The crossings of the plan were run outside CI on this revision with the
 configuration design/crossings/bandgap.toml, which adds the corners below
 to the sign-off configuration (``signoff sim design/crossings/bandgap.toml
-dc|tempco|startup --corner C --samples 0`` and ``signoff sim
+dc tempco startup soa --corner C --samples 0`` and ``signoff sim
 design/crossings/bandgap.toml loop --corner C --at
 cload=0.1p,1p,3p,10p``, 2026-12-26, on a copy of the project). Vref is at
 the corner's temperature. The other columns are the worst of -40, 27 and
@@ -410,18 +410,26 @@ run at the three temperatures of their rows, so slow_cold runs them at
 corner        process  res   hbt    VDD   T (C)  Vref (V)  tc       settle   Q1 (uA)  end (V)      peak (V)  PM (deg)
                                                            (ppm/K)  (us)
 ============  =======  ====  =====  ====  =====  ========  =======  =======  =======  ===========  ========  ========
-slow_cold     ss       wcs   wcs    3.0   -40    1.2448    23.64    11.11    2.03     1.245-1.250  1.251     80.8
-fast_hot_low  ff       bcs   bcs    3.0   125    1.2351    12.28    8.65     2.46     1.235-1.237  1.240     77.5
-sf_rbcs_hwcs  sf       bcs   wcs    3.3   27     1.2537    38.80    7.83     2.46     1.250-1.258  1.260     77.7
-sf_rwcs_hbcs  sf       wcs   bcs    3.3   27     1.2309    25.88    8.98     2.03     1.227-1.232  1.267     80.4
-fs_rbcs_hwcs  fs       bcs   wcs    3.3   27     1.2537    39.03    8.49     2.46     1.250-1.258  1.260     78.0
-fs_rwcs_hbcs  fs       wcs   bcs    3.3   27     1.2309    25.70    9.74     2.03     1.227-1.232  1.240     80.7
+slow_cold     ss       wcs   wcs    3.0   -40    1.2448    23.35    13.95    2.03     1.245-1.250  1.251     85.2
+fast_hot_low  ff       bcs   bcs    3.0   125    1.2352    12.20    11.52    2.46     1.235-1.237  1.241     83.4
+sf_rbcs_hwcs  sf       bcs   wcs    3.3   27     1.2537    38.93    10.48    2.46     1.250-1.258  1.261     81.5
+sf_rwcs_hbcs  sf       wcs   bcs    3.3   27     1.2309    25.85    11.61    2.03     1.227-1.232  1.238     81.3
+fs_rbcs_hwcs  fs       bcs   wcs    3.3   27     1.2537    39.07    11.23    2.46     1.250-1.258  1.261     82.0
+fs_rwcs_hbcs  fs       wcs   bcs    3.3   27     1.2309    25.68    12.47    2.03     1.227-1.232  1.234     84.4
 ============  =======  ====  =====  ====  =====  ========  =======  =======  =======  ===========  ========  ========
 
 The capacitor corner follows the resistor corner in each crossing. The end
-column gives the range of Vref at the end of both starts. Every row that these benches measure is met at every crossing,
-with Idd from 13.2 to 20.7 uA, so no corner was added to the sign-off
-configuration. The highest tc, 39.0 ppm/K, is at bcs resistors against wcs
+column gives the range of Vref at the end of both starts. Every row that
+these benches measure is met at every crossing, with Idd from 14.4 to
+22.8 uA, with one exception: the loop bench's operating point at
+fast_hot_low, 27 C and 10 pF stopped with a time step too small in the
+transient from the zero state, so that case has no margin (the other 11
+loads and temperatures of that crossing gave at least 83.4 degrees). It
+is a listed item. The soa bench's saturation scan at the crossings names
+the same devices as section 4.9: XMK1 below 100 mV at 125 C in all six
+(least -72.1 mV, fast_hot_low) and the input pair at 81.7 mV at
+slow_cold and 125 C and below 100 mV at fast_hot_low and 125 C. No corner
+was added to the sign-off configuration. The highest tc, 39.0 ppm/K, is at bcs resistors against wcs
 bipolars, as the plan expected. On the current-buffer revision the start-up
 was also run with an adverse amplifier offset of three sigma (+1.62 and
 -1.62 mV in series with the non-inverting input, in scratch copies not
@@ -448,13 +456,13 @@ cload=15p,20p``
 =========  ==========  ==========  ==========  ==========  ==========  ==========
 corner     0.1 pF      1 pF        3 pF        10 pF       15 pF       20 pF
 =========  ==========  ==========  ==========  ==========  ==========  ==========
-tt         79.3        79.8        80.8        84.0        85.9        87.7
-ss_wcs     80.8        81.1        81.8        83.9        85.2        86.3
-ff_bcs     77.5        78.2        79.6        84.0        86.9        89.4
+tt         83.5        84.2        84.8        85.7        86.4        86.9
+ss_wcs     85.2        85.2        85.4        85.8        85.9        86.0
+ff_bcs     81.3        81.0        84.1        86.1        87.3        88.0
 =========  ==========  ==========  ==========  ==========  ==========  ==========
 
-ff_bcs is the worst corner, with 77.5 degrees at 0.1 pF and -40 C, and the
-margin grows a little with the load at every corner. The current-buffer
+ff_bcs is the worst corner, with 81.0 degrees at 1 pF and 27 C, and the
+margin grows a little with the load from 3 pF up at every corner. The current-buffer
 revision gave 41.6, 30.2, 37.3, 64.3, 71.5 and -247.0 degrees at tt for the
 same loads. The pass gate was made the dominant pole, rather than the pin
 load diluted by a capacitor inside the cell, because the current buffer's
@@ -785,18 +793,19 @@ failed at 1e-4 and converged at 1e-3. Every other bench keeps 1e-5.
 6 Faults
 ========
 
-The fault entries below apply a patch to a copy of the project, and each
-was caught in the sign-off run of section 4.1.
+The fault entries below apply a patch to a copy of the project. The
+sign-off run of section 4.1 caught four of the six. The two entries of
+comp_cap_deleted are not caught on this revision and fail the sign-off.
 
 ==========================  ======================================  ============  =====================================
 fault                       patch                                   row           figure under the fault
 ==========================  ======================================  ============  =====================================
-r2_missized                 R2 of 11 units instead of 9             tc_box        291.1 to 327.0 ppm/K
+r2_missized                 R2 of 11 units instead of 9             tc_box        291.1 to 326.9 ppm/K
 r2_missized_vref            the same                                vref_27c      1.135 to 1.145 V
-hbt_ratio_1to1              36 Q2 units, as Q1, the rest dummies    vref_27c      0.737 to 0.777 V
-startup_open                pull-up switch drain on its own net     zero_state    -0.58 to -0.04 nA of Q1 current
-comp_cap_deleted            XCC removed                             phase_margin  21.3 to 35.4 degrees
-comp_cap_deleted_settling   the same                                settling      4.8 to 59.0 us, above 20 at ff_bcs
+hbt_ratio_1to1              36 Q2 units, as Q1, the rest dummies    vref_27c      0.725 to 0.860 V
+startup_open                pull-up switch drain on its own net     zero_state    -2.8 to -1.5 nA of Q1 current
+comp_cap_deleted            XCC removed                             phase_margin  59.5 to 73.7 degrees, not caught
+comp_cap_deleted_settling   the same                                settling      6.5 to 9.7 us, not caught
 ==========================  ======================================  ============  =====================================
 
 Each figure is the range over the corners (and temperatures, where the
@@ -805,9 +814,22 @@ settled state at ss_wcs and the hbt_ratio_1to1 entry without a value there.
 With Q1 of 36 units every corner has an operating point, and the entry is
 caught at all five. The test fault-hbt-ratio applies the same patch at tt.
 
-Without the capacitor the follower's loop keeps 21 to 35 degrees, so Vref
-rings after the supply ramp but settles within 20 us at every corner but
-ff_bcs, where it was still leaving the 1 % band near 59 us at -40 and
-27 C. The settling entry thus rests on two of the fifteen cases, and the
-start-up peak (up to 2.73 V in the attempt's run of section 4.8) would
-catch the same patch at more of them.
+On the revision before this one the loop kept only 21 to 35 degrees
+without the capacitor, and Vref rang past 20 us at ff_bcs. On this
+revision it keeps 59.5 degrees or more at 10 pF, and Vref settles within
+9.7 us. The loop bench without XCC (``signoff sim signoff/bandgap.toml
+loop`` on scratch copies with XCC deleted, 2026-12-26) found the cause in
+the folding sinks. On the cells of the revision before (without selft), the
+margin without XCC was 31.7 degrees at tt and 27 C (29.9 at ff_bcs); with only the sinks
+changed from single 32 um devices to the stacks of four 8 um devices it
+was 59.9 (55.9 at ff_bcs), with stacks of single-finger devices 61.8, and
+with the single 32 um devices in two fingers 33.8. Changing the bias
+diodes XMB and XMBP alone gave 30.8, the pair's well on pcas alone 41.5,
+and the start-up cell of this revision alone 31.1. Without XCC the pass
+gate keeps the gate capacitance of the pass follower, and the phase that
+the loop lost near its 2 MHz crossover came from the 32 um sinks, which
+lay outside the model's length range. The entry was caught only while the
+design used the model outside its range. Both entries stay failing until
+a design that needs its compensation capacitor at 10 pF, without losing
+margin with it, is found; that work is open.
+

@@ -338,9 +338,10 @@ form of the first review.
 4 Review of the bandgap schematic
 =================================
 
-Findings 20 to 22 come from simulations of the bandgap schematic at the
-locked corners, the crossings and several pin loads (Design review of the
-architecture, Review of the bandgap schematic). They are listed below.
+Findings 20 to 22, 24, 25, 29 and 30 come from simulations of the bandgap
+schematic at the locked corners, the crossings and several pin loads
+(Design review of the architecture, Review of the bandgap schematic). They
+are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -362,8 +363,8 @@ architecture, Review of the bandgap schematic). They are listed below.
        (bandgap datasheet, section 4.8).
      - the tests cload-1p, cload-10p, cload-apart, cload-empty, cload-word
        and cload-negative, and phase_margin_load in ``signoff run
-       signoff/bandgap.toml`` (2026-12-26), least 77.5 degrees
-       (ff_bcs, 0.1 pF, -40 C).
+       signoff/bandgap.toml`` (2026-12-26, the revision of findings 24
+       and 25), least 81.0 degrees (ff_bcs, 1 pF, 27 C).
      - met on the schematic
    * - 21
      - Vref overshoots to the supply at power-up, 3.26 V at tt and 27 C.
@@ -373,7 +374,7 @@ architecture, Review of the bandgap schematic). They are listed below.
        pass gate of the follower through a current-limited pull-up instead
        of pulling a PMOS gate to ground.
      - the tests peak-ramp, peak-forced and peak-limits, and startup_peak
-       in the same sign-off run, greatest 1.288 V (ff_bcs, -40 C).
+       in the same sign-off run, greatest 1.251 V (ss_wcs, 125 C).
      - met on the schematic
    * - 22
      - A start-up into a wrong level passes settling, and the core current
@@ -385,5 +386,58 @@ architecture, Review of the bandgap schematic). They are listed below.
      - the tests level-low (a Vref that steps to 0.6 V by 5 us settles but
        fails startup_level), level-inside and core-drop (2 uA that drops
        to zero from 25 to 45 us gives 0), and startup_level in the same
-       sign-off run, 1.2352 to 1.2497 V.
+       sign-off run, 1.2353 to 1.2496 V.
      - met on the schematic
+   * - 24
+     - Devices outside their model's range and ratings: XMTH 320 um long,
+       XMS1/2 32 um, XMCN 20 um, XMB, XMBP and XMBK 16 um against the
+       sg13_hv model's 10 um; XMTH 3.19 V drain-source, XMCL 3.16 V
+       gate-drain and XM1 1.93 V source-bulk against 3.0 and 1.6 V.
+     - medium
+     - Series stacks of at most 10 um; XMCL fed from Vref; the pair's well
+       on pcas, 1.2 V below VDD, because on its tail the supply rejection
+       fell to 51.4 dB (bandgap datasheet, section 4.10); the soa bench
+       prints the least margin to the cards' ratings (section 4.9).
+     - ``make check-models`` and its tests (model_range.test), the soa
+       bench's tests (soa.test), and soa_margin in ``signoff run
+       signoff/bandgap.toml`` (2026-12-26, scratch copy of the committed
+       cells): XMTH's top device 2.18 V, XMCL 0.48 V, the pair 0.19 to
+       0.99 V, at ff_bcs and 125 C for the first two.
+     - lengths and the listed devices met on the schematic; soa_margin
+       -2000 to -1400 mV, from the drain-bulk rating as the card writes it
+       and XMINC's source-bulk voltage (116 mV over at ff_bcs), both named
+       in the datasheet, section 4.9; with the sinks stacked the loop keeps
+       59.5 degrees without XCC, so the comp_cap_deleted entries are no
+       longer caught (datasheet, section 6), open
+   * - 25
+     - Self-heating off in the schematic only: every npn13G2 carried
+       selft = 0, which the extracted netlist will not carry, and with the
+       kit's default the operating point failed at 125 C.
+     - high
+     - selft removed; the benches find their operating point by the
+       transient from the zero state (optran), with 1 fF on every node
+       (cshunt), and the tempco sweep starts from a .nodeset of that
+       point (bandgap datasheet, section 5).
+     - ``make check-models`` refuses any selft; every binding row at
+       125 C in the same sign-off run, and tc_box_mc in all 40 samples.
+     - met on the schematic
+   * - 29
+     - Ratings exceeded at the operating point: XMIN held the whole supply
+       while the pull-up was off, and XMCL and XMTH 3.25 V drain-source at
+       ff_bcs and 125 C.
+     - medium
+     - The cascode XMINC above XMIN, gate on pb; finding 24's stacks and
+       well; the drain-bulk reading stated in the datasheet, section 4.9.
+     - the soa bench in the same sign-off run: XMIN 1.63 to 1.72 V at
+       ff_bcs.
+     - met but for the drain-bulk rating and XMINC's source-bulk voltage,
+       named in the datasheet
+   * - 30
+     - The cascoded load below its saturation margin: XML2 54 mV at
+       ss_wcs and -40 C.
+     - low
+     - pcas lowered (XMKP weaker against XMBK).
+     - the soa bench's saturation scan in the same sign-off run: XML1 and
+       XML2 at least 158 mV.
+     - met; XMK1 below 100 mV at 125 C and the pair at 82 mV at ss_wcs and
+       125 C are named in the datasheet, section 4.9
