@@ -833,3 +833,13 @@ design used the model outside its range. Both entries stay failing until
 a design that needs its compensation capacitor at 10 pF, without losing
 margin with it, is found; that work is open.
 
+One attempt has been made (scratch copies, ``signoff sim`` of the loop
+bench, 2026-12-26). The pass follower and its replica were cut to a quarter
+(XMP 10 x 1 um in two fingers, XMR 1 x 1 um), which leaves less gate
+capacitance on the pass gate without the capacitor. Without XCC the margin
+fell to 46.7 to 63.3 degrees at tt, ff_bcs and ss_wcs, with one case at
+17.0 degrees (ss_wcs, 125 C), so the row would have caught the entry in
+one case of nine. With XCC the least margin over 0.1 to 10 pF at tt and
+ff_bcs (-40 and 27 C) fell from 83.5 to 79.1 degrees. The change was not
+taken: it trades margin of the design for a catch that rests on one case.
+
