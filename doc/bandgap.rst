@@ -839,7 +839,7 @@ bench, 2026-12-26). The pass follower and its replica were cut to a quarter
 capacitance on the pass gate without the capacitor. Without XCC the margin
 fell to 46.7 to 63.3 degrees at tt, ff_bcs and ss_wcs, with one case at
 17.0 degrees (ss_wcs, 125 C), so the row would have caught the entry in
-one case of nine. With XCC the least margin over 0.1 to 10 pF at tt and
+one of the nine cases run (sf and fs were not run). With XCC the least margin over 0.1 to 10 pF at tt and
 ff_bcs (-40 and 27 C) fell from 83.5 to 79.1 degrees. The change was not
 taken: it trades margin of the design for a catch that rests on one case.
 
