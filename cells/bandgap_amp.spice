@@ -7,7 +7,7 @@
 * ---- input pair and tail ----------------------------------------------------
 * The pair's well sits on pcas, about 1.2 V below VDD. On VDD its
 * source-bulk voltage reached 1.93 V, over the 1.6 V of the model card; on
-* pcas it stays from 0.2 to 1.1 V over the corners. Tied to the tail, the
+* pcas it stays from 0.2 to 1.0 V over the corners. Tied to the tail, the
 * pair lost its body effect, the tail fell by 0.7 V, the folding nodes had
 * to sit near 0.6 V, and the supply rejection at 1 kHz fell to 51.4 dB at
 * ff_bcs and 125 C. Devices longer than the model's 10 um are series
@@ -53,7 +53,7 @@ XMPB    pb    pb    vdd   vdd   sg13_hv_pmos w=2u   l=8u  ng=1
 * Two diodes (the upper one a stack) put ncas near 1.8 V and the folding
 * nodes near 1 V, below the input pair's tail at every corner. With a
 * 2 um upper diode the folding nodes sat near 0.6 V and the supply
-* rejection fell by 4 to 11 dB at ff_bcs. ncas is fed from pr and carries no
+* rejection fell by 3 to 12 dB at ff_bcs. ncas is fed from pr and carries no
 * capacitor, so that it is up as soon as the pass follower conducts. Fed
 * from pb with the 0.6 pF of the PMOS pass revision, it rose 2 us late at
 * power-up, the cascodes stayed off, and nothing held the pass gate down.
