@@ -23,16 +23,6 @@ proc range::models_dir {} {
 
 # The card headers hold a micro sign in another encoding, so they are read
 # as bytes.
-proc range::card_text {path} {
-    if {![file isfile $path]} {
-        error "no model card at $path"
-    }
-    set channel [open $path]
-    fconfigure $channel -encoding iso8859-1
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Ranges as a dict: model to {parameter {least greatest}}, lengths and
 # widths in um. Each range is read from the card's header and must be the
@@ -43,7 +33,7 @@ proc range::read_ranges {dir} {
     set ranges [dict create]
 
     set path [file join $dir $mos_card]
-    set text [card_text $path]
+    set text [netlist::read_file $path "model card"]
     set number {(\d+(?:\.\d+)?)}
     set lengths [regexp -all -inline "L = \\($number - $number\\)um\\s+(nmos|pmos)" $text]
     set widths  [regexp -all -inline "W = \\($number - $number\\)um" $text]
@@ -68,7 +58,7 @@ proc range::read_ranges {dir} {
 
     # the header just above .subckt npn13G2
     set path [file join $dir $hbt_card]
-    set text [card_text $path]
+    set text [netlist::read_file $path "model card"]
     set end [string first ".subckt npn13G2 " $text]
     if {$end < 0} {
         error "$path: no subckt npn13G2"

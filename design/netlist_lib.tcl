@@ -6,11 +6,14 @@ namespace eval netlist {}
 
 # ---- text ------------------------------------------------------------------
 
-proc netlist::read_file {path} {
+# the text of a file that must exist; what names it in the error
+proc netlist::read_file {path {what netlist}} {
     if {![file isfile $path]} {
-        error "no netlist at $path"
+        error "no $what at $path"
     }
     set channel [open $path]
+    # the kit's model cards hold Latin-1 bytes in their headers
+    fconfigure $channel -encoding iso8859-1
     set text [read $channel]
     close $channel
     return $text

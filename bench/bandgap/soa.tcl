@@ -67,18 +67,11 @@ proc soa::node {netlist cell net} {
 
 # ---- model cards -----------------------------------------------------------
 
-proc soa::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # logical lines of a model file, read once per lookup
 proc soa::lines_of {path stateName} {
     upvar 1 $stateName state
     if {![dict exists $state files $path]} {
-        if {[catch {netlist::logical_lines [read_text $path]} lines]} {
+        if {[catch {netlist::logical_lines [netlist::read_file $path file]} lines]} {
             error "$path: $lines"
         }
         dict set state files $path $lines
@@ -605,7 +598,7 @@ proc soa::run {dir} {
 proc soa::read_values {path quantities log} {
     variable number
     set printed [dict create]
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [netlist::read_file $path file] \n] {
         if {[regexp {^\s*s_(\d+)\s*=\s*(\S+)\s*$} $line - index value]} {
             dict set printed $index $value
         }

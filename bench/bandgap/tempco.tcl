@@ -19,23 +19,13 @@ namespace eval tempco {
     variable number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
 }
 
-proc tempco::read_text {path} {
-    if {![file isfile $path]} {
-        error "no file at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # ---- deck ------------------------------------------------------------------
 
 # The tempco deck as {body control start}: the lines between its title and
 # .control, the lines from .control to .endc, and the first temperature of
 # its dc sweep. The deck's own .param lines give way to the header's.
 proc tempco::deck_parts {path} {
-    set lines [lrange [split [read_text $path] \n] 1 end]
+    set lines [lrange [split [netlist::read_file $path file] \n] 1 end]
     set first [lsearch -regexp $lines {^\s*\.control\s*$}]
     set last  [lsearch -regexp $lines {^\s*\.endc\s*$}]
     if {$first < 0 || $last < $first} {
@@ -102,7 +92,7 @@ proc tempco::seed_deck {netlist header parts nodes} {
 proc tempco::read_seed {path nodes} {
     variable number
     set printed [dict create]
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [netlist::read_file $path file] \n] {
         if {[regexp {^\s*v\(([^)]+)\)\s*=\s*(\S+)\s*$} $line - node value]} {
             dict set printed [string tolower $node] $value
         }
@@ -148,7 +138,7 @@ proc tempco::check_start {seed first tolerance} {
 proc tempco::read_figures {log names} {
     variable number
     set found [dict create]
-    foreach line [split [read_text $log] \n] {
+    foreach line [split [netlist::read_file $log file] \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line - name value]
                 && [regexp $number $value]} {
             dict set found $name $value
