@@ -317,7 +317,10 @@ inversion gives gm_pass near 0.3 mS and puts that pole near 5 MHz with
 10 pF and higher with less, well above the crossover for any pin load of
 the row. The margin is
 nearly that of one pole. With the capacitor deleted, the crossover rises
-into the Vref pole and the margin falls to 21.3 to 35.4 degrees (section 6).
+to 1.65 to 2.15 MHz at 10 pF, but the margin stays at 59.5 to 73.7
+degrees, because the amplifier's bias follows the pass gate through the
+replica and that second path keeps the loop stable (section 6, attempt
+3).
 
 The operating point's tolerance was compared once on the decks of the
 sign-off run of the attempt of section 4.8, which differ from these only in
@@ -575,8 +578,8 @@ ratings of each model from the v.._max parameters of the kit's model cards
 1.6 V, VBC 5.1 V and VCE 1.6 V, the maximum that the card's header also
 states), runs the
 transient operating point of section 5, and prints margin_mv, the least of
-rating minus |V| over every terminal pair of every device, for the stretch
-row soa_margin. It writes the ten worst devices (soa_worst.txt), the least
+rating minus the magnitude of V over every terminal pair of every
+device, for the stretch row soa_margin. It writes the ten worst devices (soa_worst.txt), the least
 margin of each rating (soa_ratings.txt) and the saturation scan
 (saturation.txt) to its run folder. The least margin of each rating over the
 five corners and three temperatures of the sign-off run of section 4.1 is
@@ -831,15 +834,78 @@ the loop lost near its 2 MHz crossover came from the 32 um sinks, which
 lay outside the model's length range. The entry was caught only while the
 design used the model outside its range. Both entries stay failing until
 a design that needs its compensation capacitor at 10 pF, without losing
-margin with it, is found; that work is open.
+margin, supply rejection or start-up behaviour with it, is found; that
+work is open.
 
-One attempt has been made (scratch copies, ``signoff sim`` of the loop
-bench, 2026-12-26). The pass follower and its replica were cut to a quarter
-(XMP 10 x 1 um in two fingers, XMR 1 x 1 um), which leaves less gate
-capacitance on the pass gate without the capacitor. Without XCC the margin
-fell to 46.7 to 63.3 degrees at tt, ff_bcs and ss_wcs, with one case at
-17.0 degrees (ss_wcs, 125 C), so the row would have caught the entry in
-one of the nine cases run (sf and fs were not run). With XCC the least margin over 0.1 to 10 pF at tt and
-ff_bcs (-40 and 27 C) fell from 83.5 to 79.1 degrees. The change was not
-taken: it trades margin of the design for a catch that rests on one case.
+Four attempts have been made, on scratch copies of the project that are
+not committed (``signoff sim`` of the named benches, with and without XCC,
+at 27 C and 10 pF unless stated, 2026-12-26 and 2026-12-27). None was
+taken, and the cells are those of the sign-off run of section 4.1.
+
+1. The pass follower and its replica cut to a quarter (XMP 10 x 1 um in
+   two fingers, XMR 1 x 1 um), which leaves less gate capacitance on the
+   pass gate without the capacitor. Without XCC the margin fell to 46.7 to
+   63.3 degrees at tt, ff_bcs and ss_wcs, with one case at 17.0 degrees
+   (ss_wcs, 125 C), so the row would have caught the entry in one of the
+   nine cases run (sf and fs were not run). With XCC the least margin over
+   0.1 to 10 pF at tt and ff_bcs (-40 and 27 C) fell from 83.5 to 79.1
+   degrees. It trades margin of the design for a catch that rests on one
+   case.
+2. The core filter that the plan allows (a cap_cmim from the core node to
+   vss, COBRIL architecture, section 1.6), of 63, 81 and 96 um a side
+   (about 6, 10 and 14 pF). With XCC the margin at tt fell from 86.5 to
+   78.1, 73.1 and 68.6 degrees, and with the two larger sizes the loop
+   bench's transient operating point stopped at ff_bcs with a time step
+   too small. Without XCC the margin rose, to 84.0, 85.0 and 93.4 degrees
+   at tt. The filter slows only the path through the core: without XCC the
+   loop gain at 1 MHz was 2.3 and 1.8 dB with the smallest and largest
+   filter, against 6.1 dB without one, so another path sets the loop above
+   1 MHz.
+3. The amplifier biased from a copy of the Q1 current instead of the
+   replica (ten npn13G2 units with their bases on the Q1 node, under an
+   NMOS cascode with its gate on Vref, into the pr diode), which the plan
+   asks for as a bias floor (section 1.4). With XCC the margin was 90.0 to
+   101.8 degrees at tt, ss_wcs and ff_bcs, and without it 4.0 to 8.9
+   degrees, but Vref still settled within 19.6 us without XCC (all five
+   corners and three temperatures), and the supply rejection at 1 kHz fell
+   to 50.8 to 56.8 dB. With half the bias from the replica (XMR 2 um and
+   five units) it was 58.3 to 59.4 dB, and the margin without XCC 43.2 to
+   50.3 degrees. A diagnostic with an ideal 10 MOhm resistor and 0.1 pF
+   in the gate of one bias device at a time, on the committed cells, gave
+   without XCC 10.0 degrees (XMBN, the ncas path), 8.6 (XMPN), 14.7 (XMBP,
+   the tail's path) and 59.2 (XMBK, pcas) at tt, and with XCC and the
+   XMBP filter 102.9 degrees and 65.8 and 64.7 dB at tt and ss_wcs. The
+   replica's path through the bias therefore carries both the supply
+   rejection at 1 kHz and, through the tail and ncas, the margin without
+   XCC: the bias follows the pass gate, and above the loop's crossover
+   that second path keeps the loop stable without the capacitor.
+4. Real filters in those paths: an rhigh of about 1.2 MOhm from pb to the
+   tail's gate with a cap_cmim from there to VDD, and a cap_cmim of 8 um a
+   side from ncas to VDD, with twice the tail current (sinks of 20 um) and
+   the follower and replica at three quarters. With a 32 um tail capacitor
+   (a pole near 76 kHz) the margin with XCC was 83.4 to 102.9 degrees, but
+   the sign-off run (spec stage) missed psrr_1k (58.8 dB, ss_wcs, -40 C),
+   settling (23.4 us, ss_wcs, 125 C) and startup_peak (1.63 V, ff_bcs,
+   -40 C), and the tempco bench's seed lay 3 mV from its sweep's first
+   point: the 2 us filter slows the start-up past the benches' 20 us
+   transient operating point. With a 12 um capacitor the supply rejection
+   at ss_wcs came back to 63.1 to 63.6 dB (-40 and 125 C), but Vref peaked
+   at 1.34 to 1.58 V at ff_bcs and -40 C over the five variants run,
+   against 1.24 V on the committed cells; the larger tail and the
+   three-quarter follower without the filters gave 1.35 V, and the tail
+   filter alone on the committed cells 1.27 V. In the variant with the
+   lowest peak (12 um, 1.5 times the tail current, the three-quarter
+   follower and XCN), Vref without XCC did not settle within the 60 us
+   run at ff_bcs at any of the three temperatures, which the settling
+   entry would catch. But without XCC the loop oscillates, and the loop
+   bench's operating point, the end of a transient from the zero state,
+   then lands on a state of the oscillation: 6 of the 15 corner and
+   temperature runs found no unity crossing, and a run without a figure
+   is no catch.
+
+Attempt 4 shows two needs beyond the design: a bias filter that does not
+slow the start-up, and a loop bench that finds the operating point of a
+loop that oscillates, for instance from a transient with the capacitor in
+place, since the operating point does not depend on it, as the tempco
+bench seeds its sweep (section 5).
 

@@ -408,7 +408,8 @@ are listed below.
        and XMINC's source-bulk voltage (116 mV over at ff_bcs), both named
        in the datasheet, section 4.9; with the sinks stacked the loop keeps
        59.5 degrees without XCC, so the comp_cap_deleted entries are no
-       longer caught (datasheet, section 6), open
+       longer caught (datasheet, section 6, with four attempts that were
+       not taken), open
    * - 25
      - Self-heating off in the schematic only: every npn13G2 carried
        selft = 0, which the extracted netlist will not carry, and with the
