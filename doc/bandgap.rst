@@ -316,11 +316,12 @@ sits near gm_pass / (2π C_load). By hand, the 9.9 uA pass current in weak
 inversion gives gm_pass near 0.3 mS and puts that pole near 5 MHz with
 10 pF and higher with less, well above the crossover for any pin load of
 the row. The margin is
-nearly that of one pole. With the capacitor deleted, the crossover rises
-to 1.65 to 2.15 MHz at 10 pF, but the margin stays at 59.5 to 73.7
-degrees, because the amplifier's bias follows the pass gate through the
-replica and that second path keeps the loop stable (section 6, attempt
-3).
+nearly that of one pole. With the capacitor deleted (``signoff sim
+signoff/bandgap.toml loop --at cload=10p`` on a scratch copy without XCC,
+2026-12-26), the crossover rises to 1.65 to 2.15 MHz, but the margin stays
+at 59.5 to 73.7 degrees, because the amplifier's bias follows the pass
+gate through the replica and that second path keeps the loop stable
+(section 6, attempt 3).
 
 The operating point's tolerance was compared once on the decks of the
 sign-off run of the attempt of section 4.8, which differ from these only in
