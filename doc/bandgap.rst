@@ -579,9 +579,10 @@ ratings of each model from the v.._max parameters of the kit's model cards
 1.6 V, VBC 5.1 V and VCE 1.6 V, the maximum that the card's header also
 states), runs the
 transient operating point of section 5, and prints margin_mv, the least of
-rating minus the magnitude of V over every terminal pair of every
-device, for the stretch row soa_margin. It writes the ten worst devices (soa_worst.txt), the least
-margin of each rating (soa_ratings.txt) and the saturation scan
+rating minus the magnitude of V over every terminal pair of every device,
+for the stretch row soa_margin. It writes the ten worst devices
+(soa_worst.txt), the least margin of each rating (soa_ratings.txt) and the
+saturation scan
 (saturation.txt) to its run folder. The least margin of each rating over the
 five corners and three temperatures of the sign-off run of section 4.1 is
 listed below.
@@ -881,10 +882,11 @@ taken, and the cells are those of the sign-off run of section 4.1.
    XCC: the bias follows the pass gate, and above the loop's crossover
    that second path keeps the loop stable without the capacitor.
 4. Real filters in those paths: an rhigh of about 1.2 MOhm from pb to the
-   tail's gate with a cap_cmim from there to VDD, and a cap_cmim of 8 um a
-   side from ncas to VDD, with twice the tail current (sinks of 20 um) and
-   the follower and replica at three quarters. With a 32 um tail capacitor
-   (a pole near 76 kHz) the margin with XCC was 83.4 to 102.9 degrees, but
+   tail's gate with a cap_cmim from there to VDD, and in most variants a
+   cap_cmim of 8 um a side from ncas to VDD, with 1.5 or 2 times the tail
+   current and in some the follower and replica at three quarters. With a
+   32 um tail capacitor, twice the tail current (sinks of 20 um) and the
+   three-quarter follower (a pole near 76 kHz) the margin with XCC was 83.4 to 102.9 degrees, but
    the sign-off run (spec stage) missed psrr_1k (58.8 dB, ss_wcs, -40 C),
    settling (23.4 us, ss_wcs, 125 C) and startup_peak (1.63 V, ff_bcs,
    -40 C), and the tempco bench's seed lay 3 mV from its sweep's first
