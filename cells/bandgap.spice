@@ -13,10 +13,10 @@ XQ      q1    q2    vss   npn_array
 * ---- amplifier and pass follower -------------------------------------------
 * The R2/R3 junction goes to the inverting input, because the follower
 * does not invert.
-XAMP    vdd   vss   q1    r23   vref  pg    nb    pb    ncas  pcas  bandgap_amp
+XAMP    vdd   vss   q1    r23   vref  pg    nb    pb    pt    ncas  pcas  bandgap_amp
 
 * ---- start-up -------------------------------------------------------------
-XSTART  vdd   vss   q1    core  vref  pg    pb    bandgap_startup
+XSTART  vdd   vss   q1    core  vref  pg    pb    pt    bandgap_startup
 
 * ---- R4, output to core node, 20 units ------------------------------------
 XR4_1    vref    r4_1    vss  rppd w=1u l=8u b=0

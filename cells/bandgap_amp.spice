@@ -2,7 +2,7 @@
 * bandgap_amp.spice     folded-cascode amplifier with NMOS pass follower
 * ---------------------------------------------------------------------------
 
-.subckt bandgap_amp vdd vss inp inn vref pg nb pb ncas pcas
+.subckt bandgap_amp vdd vss inp inn vref pg nb pb pt ncas pcas
 
 * ---- input pair and tail ----------------------------------------------------
 * The pair's well sits on pcas, about 1.2 V below VDD. On VDD its
@@ -12,9 +12,21 @@
 * to sit near 0.6 V, and the supply rejection at 1 kHz fell to 51.4 dB at
 * ff_bcs and 125 C. Devices longer than the model's 10 um are series
 * stacks of equal devices, here and below.
-XMT     tail  pb    vdd   vdd   sg13_hv_pmos w=4u   l=8u  ng=1
+XMT     tail  pt    vdd   vdd   sg13_hv_pmos w=4u   l=8u  ng=1
 XM1     f1    inp   tail  pcas  sg13_hv_pmos w=80u  l=5u  ng=8
 XM2     f2    inn   tail  pcas  sg13_hv_pmos w=80u  l=5u  ng=8
+
+* ---- tail bias filter -------------------------------------------------------
+* The tail's gate pt follows pb through about 1.9 MOhm of rhigh (sixteen
+* 40 um segments in one meander) and holds about 0.15 pF to VDD, a pole
+* near 560 kHz. Without it the bias follows the pass gate through the
+* replica above the loop's crossover, and that second path kept the loop
+* stable without XCC (COBRIL bandgap reference, section 6). The start-up
+* cell shorts the resistor while it pulls the pass gate up. With 0.49 pF
+* the tail lagged pb after the release, and Vref settled 2.2 us later at
+* ss_wcs and 125 C.
+XRT     pb    pt    vss   rhigh w=0.5u l=40u b=15
+XCT     pt    vdd   cap_cmim w=10u l=10u
 
 * ---- folding sinks and NMOS cascodes ----------------------------------------
 XMS1_1  f1    nb    s1_1  vss   sg13_hv_nmos w=12u  l=8u  ng=2
@@ -36,9 +48,13 @@ XMK2    pg    pcas  y2    vdd   sg13_hv_pmos w=4u   l=2u  ng=1
 
 * ---- pass follower and its replica ------------------------------------------
 * Vref is a source, so its pole sits near gm/Cload, above the crossover for
-* any pin load, and the pass gate is made the dominant pole.
-XMP     vdd   pg    vref  vss   sg13_hv_nmos w=40u  l=1u  ng=8
-XMR     pr    pg    vref  vss   sg13_hv_nmos w=4u   l=1u  ng=1
+* any pin load, and the pass gate is made the dominant pole. At its 10 uA
+* the follower is in weak inversion at 20 or 40 um, so its gm and Vref's
+* pole do not depend on the width, and at 20 um the pass gate's pole is
+* set by XCC, a MIM capacitor, more than by the follower's gate. The
+* replica keeps a tenth of the follower's width.
+XMP     vdd   pg    vref  vss   sg13_hv_nmos w=20u  l=1u  ng=4
+XMR     pr    pg    vref  vss   sg13_hv_nmos w=2u   l=1u  ng=1
 
 * ---- bias from the replica --------------------------------------------------
 * No bleed feeds the bias. With one, the amplifier biases itself from the

@@ -2,7 +2,7 @@
 * bandgap_startup.spice     start-up sense and pass-gate pull-up
 * ---------------------------------------------------------------------------
 
-.subckt bandgap_startup vdd vss q1 core vref pg pb
+.subckt bandgap_startup vdd vss q1 core vref pg pb pt
 
 * ---- sense of the Q1 current ------------------------------------------------
 * One unit for every four Q1 units, so that the copy, set with XRE, stays
@@ -85,6 +85,10 @@ XMDC2   dc1   dc1   vss   vss   sg13_hv_nmos w=1u   l=1u  ng=1
 XMINC   gpu   pb    inc   vss   sg13_hv_nmos w=0.5u l=10u ng=1
 XMIN    inc   gpd   vss   vss   sg13_hv_nmos w=1u   l=4u  ng=1
 XMIP    gpu   pb    vdd   vdd   sg13_hv_pmos w=2u   l=2u  ng=1
+* XMSW shorts the amplifier's tail filter while gpu is low, that is while
+* the pull-up runs, so that the tail current follows pb during the start.
+* Once the sense releases the pull-up, gpu goes to VDD and XMSW is off.
+XMSW    pt    gpu   pb    vdd   sg13_hv_pmos w=1u   l=1u  ng=1
 XMPU_1  pg    gpu   pu1   vdd   sg13_hv_pmos w=0.5u l=10u ng=1
 XMPU_2  pu1   vref  pu2   vdd   sg13_hv_pmos w=0.5u l=10u ng=1
 XMPU_3  pu2   vref  pu3   vdd   sg13_hv_pmos w=0.5u l=10u ng=1

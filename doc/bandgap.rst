@@ -19,7 +19,9 @@ Vref is the source of the pass follower, so the follower does not invert,
 and the R2/R3 junction goes to the inverting input of the first stage. The
 amplifier's tail and folding sinks are fed from a replica of the pass
 follower through a PMOS diode, so the block has a zero-current state, and
-nothing else biases the amplifier. The compensation capacitor, a MIM
+nothing else biases the amplifier. The tail's gate takes that bias through
+an RC filter with its pole near 560 kHz, which the start-up shorts while it
+runs. The compensation capacitor, a MIM
 capacitor of 18 x 18 um (about 0.49 pF) from the pass gate to vss, makes the
 pass gate the dominant pole, and Vref, a source, keeps its own pole near
 gm/C_load above the crossover for any pin load (section 4.8). The start-up
@@ -54,7 +56,8 @@ q2      Q2 collector and base
 r23     R2/R3 junction, inverting input
 pg      pass gate, amplifier output
 nb      NMOS bias from the pass replica
-pb      PMOS tail bias
+pb      PMOS bias, diode of the replica's copy
+pt      PMOS tail gate, pb through the tail filter
 ncas    NMOS cascode bias
 pcas    PMOS cascode bias
 pr      drain of the pass replica, a PMOS diode (in the amplifier)
@@ -83,34 +86,37 @@ R4      rppd 1 x 8 um       20         vref and core
 R5      rppd 1 x 8 um       105        core and vss
 ======  ==================  =========  =================================
 
-The amplifier uses sg13_hv MOS devices and a MIM capacitor only. W is the
+The amplifier uses sg13_hv MOS devices, MIM capacitors and one rhigh
+resistor. W is the
 total width over all fingers. A device longer than the model's 10 um is a
 series stack of equal devices with common gate and bulk, and its length is
 given as the number of devices times their length.
 
-======  ====  =======  ======  ====  ==========================================
-name    type  W (um)   L (um)  ng    role
-======  ====  =======  ======  ====  ==========================================
-XMT     pmos  4        8       1     tail
-XM1/2   pmos  80       5       8     input pair, bulk on pcas
-XMS1/2  nmos  12       4 x 8   2     folding sinks
-XMC1/2  nmos  4        2       1     NMOS cascodes
-XML1/2  pmos  40       8       4     cascoded load
-XMK1/2  pmos  4        2       1     load cascodes
-XMP     nmos  40       1       8     pass follower, drain on vdd
-XMR     nmos  4        1       1     pass replica, drain on pr
-XMPR    pmos  2        8       1     pr diode
-XMPN    pmos  2        8       1     nb current from pr
-XMB     nmos  2        8       1     nb diode
-XMBP    nmos  2        8       1     pb current
-XMPB    pmos  2        8       1     pb diode
-XMBN    pmos  1        8       1     ncas current from pr
-XMCN    nmos  1        2 x 10  1     upper ncas diode
-XMCN0   nmos  4        4       1     lower ncas diode
-XMBK    nmos  4        8       1     pcas current
-XMKP    pmos  4        10      1     pcas diode, holds the pair's well
-XCC     cmim  18 x 18                compensation, pass gate to vss
-======  ====  =======  ======  ====  ==========================================
+======  =====  =======  =======  ====  ==========================================
+name    type   W (um)   L (um)   ng    role
+======  =====  =======  =======  ====  ==========================================
+XMT     pmos   4        8        1     tail, gate on pt
+XRT     rhigh  0.5      16 x 40        tail filter resistor pb to pt, one meander
+XCT     cmim   10 x 10                 tail filter capacitor, pt to vdd
+XM1/2   pmos   80       5        8     input pair, bulk on pcas
+XMS1/2  nmos   12       4 x 8    2     folding sinks
+XMC1/2  nmos   4        2        1     NMOS cascodes
+XML1/2  pmos   40       8        4     cascoded load
+XMK1/2  pmos   4        2        1     load cascodes
+XMP     nmos   20       1        4     pass follower, drain on vdd
+XMR     nmos   2        1        1     pass replica, drain on pr
+XMPR    pmos   2        8        1     pr diode
+XMPN    pmos   2        8        1     nb current from pr
+XMB     nmos   2        8        1     nb diode
+XMBP    nmos   2        8        1     pb current
+XMPB    pmos   2        8        1     pb diode
+XMBN    pmos   1        8        1     ncas current from pr
+XMCN    nmos   1        2 x 10   1     upper ncas diode
+XMCN0   nmos   4        4        1     lower ncas diode
+XMBK    nmos   4        8        1     pcas current
+XMKP    pmos   4        10       1     pcas diode, holds the pair's well
+XCC     cmim   18 x 18                 compensation, pass gate to vss
+======  =====  =======  =======  ====  ==========================================
 
 The start-up is listed below.
 
@@ -126,6 +132,7 @@ XMDC1/2    nmos     1           1        1     two diodes that clamp gpd while t
 XMINC      nmos     0.5         10       1     inverter cascode, gate on pb
 XMIN       nmos     1           4        1     inverter, gpd to gpu
 XMIP       pmos     2           2        1     inverter load, gate on pb
+XMSW       pmos     1           1        1     shorts the tail filter (pb to pt) while gpu is low
 XMPU_1     pmos     0.5         10       1     pull-up switch at the pass gate, gate on gpu
 XMPU_2-12  pmos     0.5         10       1     eleven in series above the switch, gates on Vref
 =========  =======  ==========  =======  ====  ================================================
@@ -156,7 +163,9 @@ its inner nodes sit at VDD through the chain while the switch is off
 The operating point below is at tt, 27 C and 3.3 V with the bench load,
 from an ngspice operating point of the committed cells with the sign-off's
 options, found by the transient of section 5, with the device currents
-printed (scratch run, 2026-12-26).
+printed and a 0 V source in series with the last unit of R1 (the psrr
+deck of the sign-off run of section 4.1 with its analysis replaced,
+scratch run, 2026-12-27).
 
 ==============================  ==========
 quantity                        value
@@ -165,22 +174,23 @@ Vref                            1.2411 V
 core node                       0.8370 V
 Q1 node and R2/R3 junction      0.5984 V
 Q2 node                         0.5434 V
-pass gate                       2.168 V
-tail                            1.506 V
-folding nodes                   0.984 V
-ncas                            1.864 V
-pcas and the pair's well        2.067 V
-pass current                    10.13 uA
-replica current                 0.84 uA
-Q1 branch current               2.91 uA
-tail current                    1.68 uA
-sink current (each)             1.38 uA
-pcas current (XMBK)             1.78 uA
+pass gate                       2.207 V
+tail                            1.498 V
+folding nodes                   1.018 V
+ncas                            1.915 V
+pcas and the pair's well        2.019 V
+tail gate pt and pb             2.104 V
+pass current                    9.99 uA
+replica current                 0.99 uA
+Q1 branch current               2.88 uA
+tail current                    1.97 uA
+sink current (each)             1.63 uA
+pcas current (XMBK)             2.09 uA
 start-up sense current          0.276 uA
 threshold current (XMTH)        0.046 uA
 clamp current (XMCL)            0.230 uA
 pull-up current                 0.6 fA
-supply current                  17.7 uA
+supply current                  18.9 uA
 ==============================  ==========
 
 The sense current is the start-up's copy of the Q1 current, set by the
@@ -196,7 +206,7 @@ the difference, 0.23 uA, from Vref into gpd (section 4.9).
 -----------
 
 The figures below come from the sign-off run of this revision
-(``signoff run signoff/bandgap.toml``, 2026-12-26, on a copy of the
+(``signoff run signoff/bandgap.toml``, 2026-12-27, on a copy of the
 project with these cells), on the schematic. Vref and tc are at 27 C. The
 other columns are the least or greatest of -40, 27 and 125 C at each
 corner.
@@ -204,11 +214,11 @@ corner.
 ========  ====  ========  ==========  ========  =========  ========  ===========  ========
 corner    VDD   Vref (V)  tc (ppm/K)  Idd (uA)  PSRR (dB)  PM (deg)  settle (us)  Q1 (uA)
 ========  ====  ========  ==========  ========  =========  ========  ===========  ========
-tt        3.3   1.2411    6.25        20.6      65.3       85.7      11.41        2.23
-ss_wcs    3.0   1.2476    23.35       18.8      64.2       85.8      13.95        2.03
-ff_bcs    3.6   1.2370    12.03       22.7      62.8       86.1      9.90         2.46
-sf        3.3   1.2411    6.22        20.6      65.3       85.6      11.03        2.23
-fs        3.3   1.2411    6.28        20.5      65.7       85.9      11.83        2.23
+tt        3.3   1.2411    6.25        21.4      64.6       95.6      13.03        2.23
+ss_wcs    3.0   1.2476    23.38       19.5      63.3       94.5      15.46        2.03
+ff_bcs    3.6   1.2370    12.03       23.6      63.4       96.9      10.91        2.46
+sf        3.3   1.2411    6.22        21.4      64.7       95.4      12.67        2.23
+fs        3.3   1.2411    6.27        21.4      64.7       96.0      13.44        2.23
 ========  ====  ========  ==========  ========  =========  ========  ===========  ========
 
 Idd and settle are the greatest of the three temperatures, and PSRR, PM
@@ -219,7 +229,10 @@ least 45 degrees with 0.1 to 10 pF on Vref, settling within 20 us, at
 least 1 uA of Q1 current from 20 us to the end of both starts, Vref within
 1.18 to 1.30 V at the end of both starts and at most 1.5 V throughout them.
 The current-buffer revision had more supply rejection (70.1 to 80.7 dB)
-and less margin at 10 pF (58.3 to 72.2 degrees).
+and less margin at 10 pF (58.3 to 72.2 degrees). Before the tail filter
+and the half-width follower of section 6 (attempt 5), the sign-off run of
+2026-12-26 gave 62.8 to 65.7 dB, 85.6 to 86.1 degrees, at most 13.95 us of
+settling and at most 22.7 uA.
 
 4.2 Mismatch and the tempco attempts
 ------------------------------------
@@ -230,8 +243,8 @@ are summarized below.
 =====================  =========  =========  =========  ===================
 figure                 least      greatest   sigma      outside the limit
 =====================  =========  =========  =========  ===================
-Vref at 27 C (V)       1.2285     1.2596     0.0080     0 of 40
-tc (ppm/K)             6.33       35.01                 0 of 40 above 50
+Vref at 27 C (V)       1.2237     1.2575     0.0089     0 of 40
+tc (ppm/K)             6.11       34.47                 0 of 40 above 50
 =====================  =========  =========  =========  ===================
 
 vref_mc and tc_box_mc are met. npn13G2 saturation-current mismatch tilts
@@ -275,12 +288,13 @@ proportional to absolute temperature.
 
 The amplifier alone, as a follower at a common mode of 0.66 V with Vref fed
 back to the inverting input and a load that draws the pass and replica
-current of the core (10.7 uA), has an input offset sigma of 0.550 mV over
+current of the core (10.7 uA), has an input offset sigma of 0.539 mV over
 40 mismatch samples at tt and 27 C, against a budget of 0.7 mV (test
 amp-offset in tests/bandgap_amp.test, bench/bandgap/amp_offset.sp, run on
-2026-12-26). The amplifier has a zero-current state of its own, so the
-offset bench starts its operating point from the regulating point of the
-bandgap with a .nodeset. The current-buffer revision, with the PMOS pass device and
+2026-12-27). Before the half-width follower it gave 0.550 mV. The
+amplifier has a zero-current state of its own, so the offset bench starts
+its operating point from the regulating point of the bandgap with a
+.nodeset. The current-buffer revision, with the PMOS pass device and
 the same input pair, sinks and loads, gave 0.545 mV. With sinks of
 6 x 16 um, loads of 20 x 4 um and a pair of 40 x 5 um, an earlier run gave
 1.02 mV over 39 samples, and the 40th settled 57 mV off, so the devices
@@ -295,19 +309,43 @@ which it finds by the terminal nets pg and vref, and places a probe between
 that net and the amplifier output. The loop gain is combined from a
 voltage and a current injection on one operating point, T = (Tv Ti - 1) /
 (Tv + Ti + 2), and its phase is unwrapped from 10 mHz. Its operating point
-is solved at reltol=1e-3 (section 5). The margins from the sign-off run of
+is solved at reltol=1e-3 (section 5), as the end of a 30 us transient from
+the zero state during which a seed capacitor of 0.2 pF sits on the
+amplifier output behind a switch that a timer opens at 28.5 us. A loop
+that oscillates never settles in such a transient, and without the seed
+its end is a point of the oscillation: on a variant of attempt 5 of
+section 6 (twice the tail current, the follower at three quarters), without
+XCC at ff_bcs and -40 C with 10 pF, the bench without the seed printed
++1.67 degrees, and with a 1 pF seed -2.35 degrees. The second figure was
+checked once by a second method on the same deck: a .nodeset of every node
+at the seed's end and the operating point found by gmin stepping from
+there, without the seed, gave -2.350 degrees (scratch runs, 2026-12-27).
+That method is not the bench's, because on other cells of attempt 5 its
+gmin stepping met a NaN in the npn13G2 self-heating model and failed: with
+XCC at tt and 27 C (the 0.49 pF filter and the full follower), and without
+XCC at ff_bcs and -40 C on the committed cells. A seed of 1 pF with a
+20 us transient was tried first, on the cells with the 0.49 pF filter: at
+ss_wcs and 125 C with 0.1 pF the probe read the loop with its sign
+reversed, as a point before the end of the start-up would give, and with
+0.2 pF and 30 us the committed cells give 96.1 degrees there. On the committed cells without XCC, at ff_bcs and
+-40 C with 10 pF, the bench prints -1.415 degrees (``signoff sim`` on a
+scratch copy, 2026-12-27), and with XCC at ss_wcs and 125 C with 0.1 pF
+96.064 degrees. The tests seed-open-in-ac (a seed as large as the
+capacitance at the amplifier output leaves the two-pole margin) and
+seed-timer (the switch opens in the last tenth of the transient) hold the
+seed. The margins from the sign-off run of
 section 4.1, with the bench's 10 pF, are listed below.
 
-========  ==================  ====================  ====================
-corner    PM (deg)            crossover (kHz)       T at 1 kHz (dB)
-          -40 / 27 / 125 C    -40 / 27 / 125 C      -40 / 27 / 125 C
-========  ==================  ====================  ====================
-tt        85.7 / 86.5 / 87.6  237 / 208 / 186       48.0 / 47.0 / 45.9
-ss_wcs    85.8 / 86.6 / 87.4  189 / 172 / 155       46.0 / 45.2 / 44.2
-ff_bcs    86.1 / 86.5 / 87.1  275 / 257 / 231       49.4 / 48.9 / 47.9
-sf        85.6 / 86.5 / 87.4  231 / 210 / 188       47.8 / 47.0 / 46.0
-fs        85.9 / 86.9 / 87.7  225 / 205 / 188       47.6 / 46.8 / 46.0
-========  ==================  ====================  ====================
+========  ====================  ====================  ====================
+corner    PM (deg)              crossover (kHz)       T at 1 kHz (dB)
+          -40 / 27 / 125 C      -40 / 27 / 125 C      -40 / 27 / 125 C
+========  ====================  ====================  ====================
+tt        97.8 / 96.8 / 95.6    239 / 207 / 180       49.4 / 48.2 / 46.9
+ss_wcs    95.4 / 95.1 / 94.5    198 / 176 / 164       47.7 / 46.6 / 46.0
+ff_bcs    102.4 / 98.1 / 96.9   313 / 255 / 218       51.7 / 50.2 / 48.6
+sf        98.1 / 97.0 / 95.4    241 / 208 / 180       49.5 / 48.2 / 46.9
+fs        99.2 / 96.6 / 96.0    256 / 205 / 184       49.9 / 48.1 / 47.0
+========  ====================  ====================  ====================
 
 The compensation capacitor makes the pass gate the dominant pole, and the
 crossover is near gm1 β / (2π C_pg), where β is the share of Vref that
@@ -316,12 +354,13 @@ sits near gm_pass / (2π C_load). By hand, the 9.9 uA pass current in weak
 inversion gives gm_pass near 0.3 mS and puts that pole near 5 MHz with
 10 pF and higher with less, well above the crossover for any pin load of
 the row. The margin is
-nearly that of one pole. With the capacitor deleted (``signoff sim
-signoff/bandgap.toml loop --at cload=10p`` on a scratch copy without XCC,
-2026-12-26), the crossover rises to 1.65 to 2.15 MHz, but the margin stays
-at 59.5 to 73.7 degrees, because the amplifier's bias follows the pass
-gate through the replica and that second path keeps the loop stable
-(section 6, attempt 3).
+nearly that of one pole. With the capacitor deleted (fault
+comp_cap_deleted of the sign-off run of section 4.1), the crossover rises
+to 2.46 to 3.48 MHz and the margin falls to -1.4 to 17.5 degrees, below
+zero at ff_bcs and -40 C. Before the tail filter, the amplifier's bias
+followed the pass gate through the replica above the crossover, and that
+second path kept 59.5 to 73.7 degrees without the capacitor (section 6,
+attempts 3 and 5).
 
 The operating point's tolerance was compared once on the decks of the
 sign-off run of the attempt of section 4.8, which differ from these only in
@@ -362,19 +401,24 @@ figures below (least or greatest of -40, 27 and 125 C).
 ========  ==============  =====================  ==================
 corner    settle (us)     Q1 current (uA)        sense VCE peak (V)
 ========  ==============  =====================  ==================
-tt        8.67 to 11.41   2.23 to 3.83           0.332
-ss_wcs    10.82 to 13.95  2.03 to 3.49           0.326
-ff_bcs    6.42 to 9.90    2.46 to 4.24           0.337
-sf        8.42 to 11.03   2.23 to 3.83           0.331
-fs        8.95 to 11.83   2.23 to 3.83           0.332
+tt        8.54 to 13.03   2.23 to 3.83           0.329
+ss_wcs    11.41 to 15.46  2.03 to 3.49           0.324
+ff_bcs    7.26 to 10.91   2.46 to 4.24           0.338
+sf        8.30 to 12.67   2.23 to 3.83           0.330
+fs        8.82 to 13.44   2.23 to 3.83           0.328
 ========  ==============  =====================  ==================
 
-The start-up sense npn13G2 peaks at 0.337 V of VCE, within its 1.6 V
-rating. Vref and the supply current in both starts are in section 4.8.
+The start-up sense npn13G2 peaks at 0.338 V of VCE, within its 1.6 V
+rating. While the pull-up runs, gpu is low and XMSW shorts the tail
+filter, so that the tail current follows pb; once the sense releases the
+pull-up, gpu rises to VDD, XMSW opens and the filter takes over. The
+settling at ss_wcs is 1.5 us longer than before the filter and the
+half-width follower (13.95 us). With 0.49 pF in the filter the tail's gate
+lagged pb after the release, and it was 17.7 us (section 6, attempt 5). Vref and the supply current in both starts are in section 4.8.
 
 With the start-up pull-up opened (fault startup_open), the least Q1
-current from 20 us to the end of the two starts stayed between -0.58 and -0.04 nA at
-every corner and temperature (section 6). An earlier revision kept a bleed
+current from 20 us to the end of the two starts stayed between -3.6 and
+-1.9 nA at every corner and temperature (section 6). An earlier revision kept a bleed
 device on nb, and with it the block started from the forced zero state
 without the start-up at -40 and 27 C (2.88 uA at tt and 27 C), so the bleed
 was removed.
@@ -404,7 +448,7 @@ configuration design/crossings/bandgap.toml, which adds the corners below
 to the sign-off configuration (``signoff sim design/crossings/bandgap.toml
 dc tempco startup soa --corner C --samples 0`` and ``signoff sim
 design/crossings/bandgap.toml loop --corner C --at
-cload=0.1p,1p,3p,10p``, 2026-12-26, on a copy of the project). Vref is at
+cload=0.1p,1p,3p,10p``, 2026-12-27, on a copy of the project). Vref is at
 the corner's temperature. The other columns are the worst of -40, 27 and
 125 C and, for the margin, of the four loads. The startup and loop benches
 run at the three temperatures of their rows, so slow_cold runs them at
@@ -414,26 +458,29 @@ run at the three temperatures of their rows, so slow_cold runs them at
 corner        process  res   hbt    VDD   T (C)  Vref (V)  tc       settle   Q1 (uA)  end (V)      peak (V)  PM (deg)
                                                            (ppm/K)  (us)
 ============  =======  ====  =====  ====  =====  ========  =======  =======  =======  ===========  ========  ========
-slow_cold     ss       wcs   wcs    3.0   -40    1.2448    23.35    13.95    2.03     1.245-1.250  1.251     85.2
-fast_hot_low  ff       bcs   bcs    3.0   125    1.2352    12.20    11.52    2.46     1.235-1.237  1.241     83.4
-sf_rbcs_hwcs  sf       bcs   wcs    3.3   27     1.2537    38.93    10.48    2.46     1.250-1.258  1.261     81.5
-sf_rwcs_hbcs  sf       wcs   bcs    3.3   27     1.2309    25.85    11.61    2.03     1.227-1.232  1.238     81.3
-fs_rbcs_hwcs  fs       bcs   wcs    3.3   27     1.2537    39.07    11.23    2.46     1.250-1.258  1.261     82.0
-fs_rwcs_hbcs  fs       wcs   bcs    3.3   27     1.2309    25.68    12.47    2.03     1.227-1.232  1.234     84.4
+slow_cold     ss       wcs   wcs    3.0   -40    1.2448    23.38    15.46    2.03     1.245-1.250  1.263     92.8
+fast_hot_low  ff       bcs   bcs    3.0   125    1.2352    12.16    13.06    2.46     1.235-1.237  1.257     90.4
+sf_rbcs_hwcs  sf       bcs   wcs    3.3   27     1.2537    39.04    11.95    2.46     1.250-1.258  1.277     91.2
+sf_rwcs_hbcs  sf       wcs   bcs    3.3   27     1.2309    25.84    13.31    2.03     1.227-1.232  1.255     92.9
+fs_rbcs_hwcs  fs       bcs   wcs    3.3   27     1.2537    39.09    12.69    2.46     1.250-1.258  1.277     89.9
+fs_rwcs_hbcs  fs       wcs   bcs    3.3   27     1.2309    25.69    14.11    2.03     1.227-1.232  1.250     92.6
 ============  =======  ====  =====  ====  =====  ========  =======  =======  =======  ===========  ========  ========
 
 The capacitor corner follows the resistor corner in each crossing. The end
 column gives the range of Vref at the end of both starts. Every row that
-these benches measure is met at every crossing, with Idd from 14.4 to
-22.8 uA, with one exception: the loop bench's operating point at
-fast_hot_low, 27 C and 10 pF stopped with a time step too small in the
+these benches measure is met at every crossing, with Idd from 15.7 to
+23.7 uA, with one exception: the loop bench's operating point at
+sf_rbcs_hwcs, 27 C and 1 pF stopped with a time step too small in the
 transient from the zero state, so that case has no margin (the other 11
-loads and temperatures of that crossing gave at least 83.4 degrees). It
-is a listed item. The soa bench's saturation scan at the crossings names
-the same devices as section 4.9: XMK1 below 100 mV at 125 C in all six
-(least -72.1 mV, fast_hot_low) and the input pair at 81.7 mV at
-slow_cold and 125 C and below 100 mV at fast_hot_low and 125 C. No corner
-was added to the sign-off configuration. The highest tc, 39.0 ppm/K, is at bcs resistors against wcs
+loads and temperatures of that crossing gave at least 91.2 degrees). It
+is a listed item. Before the tail filter the same happened at
+fast_hot_low, 27 C and 10 pF, which now gives a figure. The soa bench's
+saturation scan at the crossings names the same devices as section 4.9:
+XMK1 below 100 mV at 125 C in all six (least -86.0 mV, fast_hot_low;
+greatest 25.8 mV, slow_cold) and the input pair at
+48.2 mV at slow_cold and 125 C and below 100 mV at fast_hot_low (48.4 mV)
+and sf_rbcs_hwcs (63.9 mV) at 125 C. No corner was added to the sign-off
+configuration. The highest tc, 39.1 ppm/K, is at bcs resistors against wcs
 bipolars, as the plan expected. On the current-buffer revision the start-up
 was also run with an adverse amplifier offset of three sigma (+1.62 and
 -1.62 mV in series with the non-inverting input, in scratch copies not
@@ -453,20 +500,25 @@ to 28.5 degrees (ss_wcs, -40 C), and Vref peaked at 3.565 V (ff_bcs,
 PMOS pass gate to ground until the core was up. The pass follower meets
 both. The margins below, in degrees, are the least of -40, 27 and 125 C,
 from the sign-off run of section 4.1 for 0.1 to 10 pF and from ``signoff
-sim signoff/bandgap.toml loop --corner tt|ss_wcs|ff_bcs --at
-cload=15p,20p``
-(2026-12-26) for 15 and 20 pF.
+sim signoff/bandgap.toml loop --corner tt,ss_wcs,ff_bcs --at
+cload=15p,20p`` (2026-12-27, scratch copy of the project) for 15 and
+20 pF.
 
 =========  ==========  ==========  ==========  ==========  ==========  ==========
 corner     0.1 pF      1 pF        3 pF        10 pF       15 pF       20 pF
 =========  ==========  ==========  ==========  ==========  ==========  ==========
-tt         83.5        84.2        84.8        85.7        86.4        86.9
-ss_wcs     85.2        85.2        85.4        85.8        85.9        86.0
-ff_bcs     81.3        81.0        84.1        86.1        87.3        88.0
+tt         92.1        93.3        93.6        95.6        93.5        91.6
+ss_wcs     93.4        94.0        92.8        94.5        92.5        90.3
+ff_bcs     89.8        90.3        96.1        96.9        94.9        90.2
 =========  ==========  ==========  ==========  ==========  ==========  ==========
 
-ff_bcs is the worst corner, with 81.0 degrees at 1 pF and 27 C, and the
-margin grows a little with the load from 3 pF up at every corner. The current-buffer
+ff_bcs is the worst corner, with 89.8 degrees at 0.1 pF and -40 C, and no
+load from 0.1 to 20 pF moves the least margin of a corner by more than 7
+degrees. At ff_bcs with 15 and 20 pF at -40 and 27 C the loop gain rises
+above unity again after its first crossover (with 20 pF at -40 C it
+crosses down at 229 kHz, up at 479 kHz and down at 1.26 MHz), and the
+bench prints the crossing of least margin, at 0.88 to 1.26 MHz. Before the tail filter and
+the half-width follower the margins were 81.0 to 88.0 degrees. The current-buffer
 revision gave 41.6, 30.2, 37.3, 64.3, 71.5 and -247.0 degrees at tt for the
 same loads. The pass gate was made the dominant pole, rather than the pin
 load diluted by a capacitor inside the cell, because the current buffer's
@@ -483,11 +535,11 @@ below, as the least or greatest of -40, 27 and 125 C and of both runs.
 ========  ==============  ===============  ==================
 corner    Vref end (V)    Vref peak (V)    supply peak (uA)
 ========  ==============  ===============  ==================
-tt        1.240 to 1.241  1.242 to 1.243   16 to 21
-ss_wcs    1.245 to 1.250  1.246 to 1.251   16 to 19
-ff_bcs    1.235 to 1.237  1.239 to 1.240   21 to 29
-sf        1.240 to 1.241  1.242 to 1.244   16 to 22
-fs        1.240 to 1.241  1.242 to 1.243   16 to 21
+tt        1.240 to 1.241  1.253 to 1.260   20 to 26
+ss_wcs    1.245 to 1.250  1.256 to 1.263   18 to 20
+ff_bcs    1.235 to 1.237  1.251 to 1.263   21 to 30
+sf        1.240 to 1.241  1.253 to 1.261   20 to 27
+fs        1.240 to 1.241  1.253 to 1.259   20 to 26
 ========  ==============  ===============  ==================
 
 The pull-up raises the pass gate at a rate set by its current and the
@@ -556,7 +608,8 @@ VCE from 0.4 to 2.0 V, fitted to forward Gummel data from 0.3 to 1.04 V at
 27 C. The core runs its units well below that range. The operating points
 below are at tt and 3.3 V, from the psrr deck's transient operating point
 with a 0 V source in series with the last unit of R1 and of R2 (scratch
-run of the committed cells, 2026-12-26). The Q1 figure includes the base
+run of the committed cells, 2026-12-27; the cells before attempt 5 of
+section 6 gave the same figures on 2026-12-26). The Q1 figure includes the base
 current of the nine sense units, whose bases sit on the Q1 node.
 
 =====  ===================  ==========  ===================  ==========
@@ -590,11 +643,11 @@ listed below.
 =======  ===========  ==============  ===============
 rating   least (mV)   device          where
 =======  ===========  ==============  ===============
-VDS      201.6        XMPN            ff_bcs, 125 C
+VDS      222.5        XMPN            ff_bcs, 125 C
 VGS      635.3        XMPU_12         ff_bcs, 125 C
 VGD      635.3        XMPU_12         ff_bcs, 125 C
-VGB      493.0        XMINC           ff_bcs, -40 C
-VSB      -116.0       XMINC           ff_bcs, -40 C
+VGB      544.3        XMINC           ff_bcs, -40 C
+VSB      -73.0        XMINC           ff_bcs, -40 C
 VDB      -2000.0      XMP             ff_bcs, -40 C
 VCE      895.5        Q1 unit         ss_wcs, -40 C
 VBE      895.5        Q1 unit         ss_wcs, -40 C
@@ -602,16 +655,17 @@ VBC      4556.3       XQS_1           ss_wcs, -40 C
 =======  ===========  ==============  ===============
 
 The devices of the review are within their ratings at every corner and
-temperature: XMTH's top device sees 2.18 V drain-source at ff_bcs and
-125 C (3.54 V before the stack), XMCL 0.48 V gate-drain there (3.16 V from
-VDD), and the input pair 0.19 to 0.99 V source-bulk (1.93 V with the well
-on VDD), read from the psrr decks' operating points of the same run. The
+temperature: XMTH's top device sees at most 2.28 V drain-source (ff_bcs,
+-40 C; 3.54 V before the stack), XMCL at most 0.48 V gate-drain (3.16 V
+from VDD), and the input pair 0.15 to 0.96 V source-bulk (1.93 V with the
+well on VDD), read from the operating points of the psrr decks of the same
+run (scratch runs of those decks with node prints, 2026-12-27). The
 pair's source-bulk voltage is positive in every case, so the well never
 forward-biases the sources at the operating point. The inverter XMIN sees
-1.63 to 1.72 V at ff_bcs under its cascode, where it held the whole supply.
+1.60 to 1.67 V at ff_bcs under its cascode, where it held the whole supply.
 The margin was compared once with a hand reading: at ff_bcs and 125 C the
-psrr deck's operating point puts nb at 0.8016 V, so XMPN, with its source
-on the 3.6 V supply, sees 2.7984 V and keeps 201.6 mV to 3.0 V, the
+psrr deck's operating point puts nb at 0.8225 V, so XMPN, with its source
+on the 3.6 V supply, sees 2.7775 V and keeps 222.5 mV to 3.0 V, the
 bench's figure.
 
 Two ratings stay exceeded, and the devices are named here:
@@ -630,8 +684,8 @@ Two ratings stay exceeded, and the devices are named here:
 * **VSB of XMINC, 1.6 V, ff_bcs.** The inverter cascode's gate is on pb,
   which sits near VDD in the zero state, when the inverter must pull gpu
   down. At the operating point XMINC carries only leakage, and its source
-  rises to pb less a threshold, 1.716 V at ff_bcs and -40 C (116 mV over)
-  and 1.631 V at 125 C. A lower gate node would leave the inverter off in
+  rises to pb less a threshold, 1.673 V at ff_bcs and -40 C (73 mV over)
+  and 1.601 V at 125 C (1 mV over). A lower gate node would leave the inverter off in
   the zero state; a small device holding inc down was not tried.
 
 **Saturation.** The soa bench also prints VDS - VDSAT, with VDSAT from the
@@ -646,18 +700,21 @@ the sign-off run of section 4.1 is below 100 mV only for these:
 ========  ===========  ===========================  =========================
 device    least (mV)   where                        cases below 100 mV
 ========  ===========  ===========================  =========================
-XMK1      -75.0        ff_bcs, 125 C                the five corners at 125 C
-XM1/XM2   81.7         ss_wcs, 125 C                that case only
+XMK1      -89.8        ff_bcs, 125 C                the five corners at 125 C
+XM1/XM2   48.2         ss_wcs, 125 C                ss_wcs and sf at 125 C
 ========  ===========  ===========================  =========================
 
-Every other listed device keeps at least 158 mV (XML1 and XML2 at ss_wcs
-and -40 C; 54 mV there before pcas was lowered). XMK1, the load cascode on
-the diode side, shares the load's gate-source voltage (0.54 V at ff_bcs
-and 125 C) with XML1, whose margin pcas was set to keep, and at 125 C
-there is not room for both. The supply rejection in those cases stays at
-least 62.8 dB and the phase margin at least 85.6 degrees. The input pair's
-82 mV at ss_wcs and 125 C comes from the folding nodes near 1 V, which the
-supply rejection needs (section 4.10).
+Every other listed device keeps at least 166 mV (XMK2 at ss_wcs and
+125 C; XML1 and XML2 keep 180 mV at ss_wcs and -40 C, 54 mV there before
+pcas was lowered). XMK1, the load cascode on the diode side, shares the
+load's gate-source voltage with XML1, whose margin pcas was set to keep,
+and at 125 C there is not room for both. The supply rejection in those
+cases stays at least 63.3 dB and the phase margin at least 94.5 degrees.
+The input pair's 48.2 mV at ss_wcs and 125 C (90.1 mV at sf and 125 C)
+comes from the folding nodes near 1 V, which the supply rejection needs
+(section 4.10), and from the tail current, 17 % higher with the
+half-width replica (1.97 against 1.68 uA at tt and 27 C, section 3); it
+was 81.7 mV before, in that case only.
 
 **Start-up draw.** The clamp XMCL carries the sense current less XMTH's
 current, 0.23 uA at tt and 27 C, so that gpd stays near 0.3 V and the sense
@@ -758,7 +815,9 @@ committed, and the search was not tried again on the committed cells.
 The dc, psrr, loop and soa benches therefore find their operating point by
 ngspice's transient operating point (``optran 0 0 0 10n 20u 0``): a 20 us
 transient from the zero state with the supply at VDD, which is the block's
-own start-up, before the analysis. On the revision before this one it gave
+own start-up, before the analysis. The loop bench runs it for 30 us, with
+a seed capacitor on the amplifier output until 28.5 us (section 4.4). On
+the revision before this one it gave
 the same Vref (1.241058 V) and supply current (16.13156 uA) as the
 solver's search at tt and 27 C, and 20 and 40 us gave the same Vref to
 1 uV. The transient stopped with a time step too small at ff_bcs and sf
@@ -799,30 +858,31 @@ failed at 1e-4 and converged at 1e-3. Every other bench keeps 1e-5.
 ========
 
 The fault entries below apply a patch to a copy of the project. The
-sign-off run of section 4.1 caught four of the six. The two entries of
-comp_cap_deleted are not caught on this revision and fail the sign-off.
+sign-off run of section 4.1 caught all six.
 
 ==========================  ======================================  ============  =====================================
 fault                       patch                                   row           figure under the fault
 ==========================  ======================================  ============  =====================================
 r2_missized                 R2 of 11 units instead of 9             tc_box        291.1 to 326.9 ppm/K
 r2_missized_vref            the same                                vref_27c      1.135 to 1.145 V
-hbt_ratio_1to1              36 Q2 units, as Q1, the rest dummies    vref_27c      0.725 to 0.860 V
-startup_open                pull-up switch drain on its own net     zero_state    -2.8 to -1.5 nA of Q1 current
-comp_cap_deleted            XCC removed                             phase_margin  59.5 to 73.7 degrees, not caught
-comp_cap_deleted_settling   the same                                settling      6.5 to 9.7 us, not caught
+hbt_ratio_1to1              36 Q2 units, as Q1, the rest dummies    vref_27c      0.722 to 0.899 V
+startup_open                pull-up switch drain on its own net     zero_state    -3.6 to -1.9 nA of Q1 current
+comp_cap_deleted            XCC removed                             phase_margin  -1.4 to 17.5 degrees
+comp_cap_deleted_settling   the same                                settling      8.7 to 59.0 us
 ==========================  ======================================  ============  =====================================
 
 Each figure is the range over the corners (and temperatures, where the
-row has them). With Q1 of four units, equal counts left the core without a
+row has them). Without XCC, Vref did not settle within the 60 us run at
+ff_bcs at -40 and 27 C, and settled within 18.3 us in the other 13
+cases. With Q1 of four units, equal counts left the core without a
 settled state at ss_wcs and the hbt_ratio_1to1 entry without a value there.
 With Q1 of 36 units every corner has an operating point, and the entry is
 caught at all five. The test fault-hbt-ratio applies the same patch at tt.
 
-On the revision before this one the loop kept only 21 to 35 degrees
-without the capacitor, and Vref rang past 20 us at ff_bcs. On this
-revision it keeps 59.5 degrees or more at 10 pF, and Vref settles within
-9.7 us. The loop bench without XCC (``signoff sim signoff/bandgap.toml
+Before the folding sinks were stacked, the loop kept only 21 to 35
+degrees without the capacitor, and Vref rang past 20 us at ff_bcs. With
+the stacks it kept 59.5 degrees or more at 10 pF, Vref settled within
+9.7 us, and neither entry was caught. The loop bench without XCC (``signoff sim signoff/bandgap.toml
 loop`` on scratch copies with XCC deleted, 2026-12-26) found the cause in
 the folding sinks. On the cells of the revision before (without selft), the
 margin without XCC was 31.7 degrees at tt and 27 C (29.9 at ff_bcs); with only the sinks
@@ -834,15 +894,16 @@ and the start-up cell of this revision alone 31.1. Without XCC the pass
 gate keeps the gate capacitance of the pass follower, and the phase that
 the loop lost near its 2 MHz crossover came from the 32 um sinks, which
 lay outside the model's length range. The entry was caught only while the
-design used the model outside its range. Both entries stay failing until
-a design that needs its compensation capacitor at 10 pF, without losing
-margin, supply rejection or start-up behaviour with it, is found; that
-work is open.
+design used the model outside its range.
 
-Four attempts have been made, on scratch copies of the project that are
-not committed (``signoff sim`` of the named benches, with and without XCC,
-at 27 C and 10 pF unless stated, 2026-12-26 and 2026-12-27). None was
-taken, and the cells are those of the sign-off run of section 4.1.
+Five attempts were made to find a design that needs its compensation
+capacitor at 10 pF without losing margin, supply rejection or start-up
+behaviour with it, on scratch copies of the project that are not
+committed (``signoff sim`` of the named benches, with and without XCC, at
+27 C and 10 pF unless stated, 2026-12-26 and 2026-12-27). The first four
+were not taken, and "the committed cells" in them are the cells as they
+were before attempt 5, with the stacks but without the tail filter. The
+fifth is the design of section 4.1.
 
 1. The pass follower and its replica cut to a quarter (XMP 10 x 1 um in
    two fingers, XMR 1 x 1 um), which leaves less gate capacitance on the
@@ -911,4 +972,40 @@ slow the start-up, and a loop bench that finds the operating point of a
 loop that oscillates, for instance from a transient with the capacitor in
 place, since the operating point does not depend on it, as the tempco
 bench seeds its sweep (section 5).
+
+5. The tail filter of attempt 4 with a bypass, XMSW, that shorts it while
+   the start-up pulls the pass gate up, and the pass follower and its
+   replica at half width. The first trials used sixteen rhigh units of
+   40 um in series (about 1.9 MOhm) and a capacitor of 18 um a side
+   (0.49 pF). With that filter and the committed follower, without XCC
+   the margin fell to 10.7 to 21.3 degrees over the five corners and
+   three temperatures, each run with a figure, but Vref settled within
+   12.1 us everywhere: the loop rang and did not oscillate. With XCC the
+   margin at tt and 27 C was 93.7 to 104.1 degrees over the four loads, and
+   over the corners the supply rejection was 62.8 dB or more, the settling
+   17.7 us or less and the peak 1.27 V. A tail of 1.5
+   or 2 times the current (sinks of 16 or 20 um) still settled without
+   XCC (8.4 to 9.8 us at ff_bcs). With the follower at three quarters as
+   well, Vref oscillated without XCC at ff_bcs at -40 and 27 C, but with
+   XCC the forced start peaked at 1.70 V at ff_bcs and -40 C with twice
+   the tail and 1.45 V with 1.5 times; twice the tail alone gave 1.71 V
+   and the three-quarter follower alone 1.27 V. With the committed tail,
+   the follower at three quarters settled within 16.3 us without XCC, and
+   at half width Vref did not settle within the 60 us run at ff_bcs at
+   any of the three temperatures. On that design, with the resistor as
+   one meander, the capacitor of 0.49 pF slowed the settling at ss_wcs
+   and 125 C to 17.7 us, 3.7 us later than before, because the tail's gate
+   lagged pb once the bypass opened, and the tempco bench's seed at
+   ss_wcs lay 0.21 mV from its sweep's first point, which that bench
+   refuses. With 10 um a side (about 0.15 pF) the settling there was
+   15.5 us and the supply rejection 63.3 dB or more at ss_wcs (61.8 dB
+   with 0.49 pF), and Vref still oscillated without XCC at ff_bcs at -40
+   and 27 C. That size was taken, and the sign-off run of section 4.1
+   meets every binding row on the schematic with it and catches both
+   entries.
+
+   Without XCC the loop bench took its operating point from a point of the
+   oscillation and printed a positive margin where the loop is unstable
+   (section 4.4), so the bench now seeds its transient with a capacitor
+   that a timer switches out before the end.
 

@@ -400,16 +400,18 @@ are listed below.
        prints the least margin to the cards' ratings (section 4.9).
      - ``make check-models`` and its tests (model_range.test), the soa
        bench's tests (soa.test), and soa_margin in ``signoff run
-       signoff/bandgap.toml`` (2026-12-26, scratch copy of the committed
-       cells): XMTH's top device 2.18 V, XMCL 0.48 V, the pair 0.19 to
-       0.99 V, at ff_bcs and 125 C for the first two.
+       signoff/bandgap.toml`` (2026-12-27, scratch copy of the committed
+       cells): XMTH's top device at most 2.28 V, XMCL at most 0.48 V, the
+       pair 0.15 to 0.96 V.
      - lengths and the listed devices met on the schematic; soa_margin
        -2000 to -1400 mV, from the drain-bulk rating as the card writes it
-       and XMINC's source-bulk voltage (116 mV over at ff_bcs), both named
-       in the datasheet, section 4.9; with the sinks stacked the loop keeps
-       59.5 degrees without XCC, so the comp_cap_deleted entries are no
-       longer caught (datasheet, section 6, with four attempts that were
-       not taken), open
+       and XMINC's source-bulk voltage (73 mV over at ff_bcs), both named
+       in the datasheet, section 4.9; with the sinks stacked the loop kept
+       59.5 degrees without XCC and the comp_cap_deleted entries went
+       uncaught, and with the tail filter that the start-up bypasses and
+       the half-width pass follower (datasheet, section 6, attempt 5) both
+       are caught again in the same run (-1.4 to 17.5 degrees and
+       8.7 to 59.0 us of settling without XCC), met on the schematic
    * - 25
      - Self-heating off in the schematic only: every npn13G2 carried
        selft = 0, which the extracted netlist will not carry, and with the

@@ -41,9 +41,14 @@ proc kit_header {seed} {
 # pass gate with the core forced to 1.20 V and to 1.28 V, loop opened at
 # the amplifier output; swap exchanges the amplifier inputs. The amplifier
 # is biased from the pass replica, so with the pass follower off it would
-# have no bias at all. The opened copy feeds nb 0.3 uA to keep it live.
+# have no bias at all. The opened copy feeds nb and ncas 0.3 uA each to keep
+# both bias branches live. With nb alone, on the revision with the tail
+# filter, the opened amplifier settled with its cascodes off and the pass
+# gate near 0.2 V at both levels, because ncas comes from the replica.
 # With the kit's self-heating the solver finds no operating point here, so
-# each level is a 40 us transient that starts with the pass gate at 2.2 V.
+# each level is a 40 us transient that starts with the pass gate at 2.2 V
+# and the tail's gate pt at VDD, where the tail filter's capacitor to VDD
+# holds it at power-up.
 proc loop_sign {name swap} {
     global root folder
     set core [read_text [file join $root cells bandgap.spice]]
@@ -54,7 +59,7 @@ proc loop_sign {name swap} {
     set inputs [expr {$swap ? "r23   q1  " : "q1    r23 "}]
     set core [string map [list $line \
         "XAMP    vdd   vss   $inputs  vamp  pg " \
-        ".ends" "Rvamp   vamp  vss   110k\nIlive   vdd   nb    0.3u\n.ends"] $core]
+        ".ends" "Rvamp   vamp  vss   110k\nIlive   vdd   nb    0.3u\nIcas    vdd   ncas  0.3u\n.ends"] $core]
 
     set text "* loop sign $name\n[kit_header 0]"
     foreach cell {q36/npn_array bandgap_amp bandgap_startup} {
@@ -66,7 +71,7 @@ proc loop_sign {name swap} {
         ".param  vcore = 1.20"
         "Vforce  vref  0     {vcore}"
         "Xdut    vdd   0     vref  bandgap"
-        ".ic     v(xdut.pg)=2.2"
+        ".ic     v(xdut.pg)=2.2 v(xdut.pt)=3.3"
         ".control"
         "tran 10n 40u uic"
         "let pg_low = v(xdut.pg)\[length(v(xdut.pg)) - 1\]"

@@ -255,7 +255,7 @@ test deck-kit-pair {the kit pass device and its replica both move onto the probe
     }
     set probe [lsearch -all -inline -regexp [split $deck \n] {^[VI]probe_}]
     list [dict get $run status] $gates \
-        [regexp {\nVprobe_load[^\n]*\n\.ends kit_amp\n} $deck] \
+        [regexp {\nVprobe_load[^\n]*\nSseed[^\n]*\n(?:[^\n]*\n){5}\.model seed_switch[^\n]*\n\.ends kit_amp\n} $deck] \
         [lmap line $probe {lrange $line 0 2}] \
         [dict exists $run figures pm_deg]
 } -result {0 {{XMP probe_load} {XMR probe_load}} 1 {{Vprobe_drive pg probe_drive} {Vprobe_inject probe_drive probe_join} {Iprobe_inject 0 probe_join} {Vprobe_load probe_join probe_load}} 1}
@@ -314,6 +314,40 @@ test ideal-two-pole-60 {a two-pole loop of 60 degrees} -body {
     list [near [figure $run pm_deg] $pm 2] [near [figure $run pm_deg] 60.061 2] \
         [near [figure $run crossover_khz] [expr {$fc / 1e3}] [expr {$fc / 1e3 * 0.01}]]
 } -result {ok ok ok}
+
+# ---- seed capacitor ------------------------------------------------------------
+
+# The seed switch must be open in the ac runs. A seed equal to the 69 pF
+# at pg would, if it stayed in, double that capacitance and give the
+# margin of the 138 pF loop, near 60 degrees.
+test seed-open-in-ac {a 69 pF seed leaves the margin of the two-pole loop} -body {
+    set run [ideal seed_69p two_pole_45 -seedcap 69p]
+    lassign [two_pole 69e-12 10e-12] pm
+    lassign [two_pole 138e-12 10e-12] closed
+    list [near [figure $run pm_deg] $pm 2] [expr {$closed - $pm > 10}]
+} -result {ok 1}
+
+# The timer opens the switch when the rest to 1 V falls to 0.5 V, at
+# R C ln 2, which must lie inside the 30 us transient, in its last tenth.
+test seed-timer {the seed switch opens between 27 and 30 us} -body {
+    set run [ideal seed_timer two_pole_45]
+    set deck [read_text [file join $folder seed_timer loop.sp]]
+    foreach name {Rseed Cseed_rc} {
+        regexp -line "^$name\\s+\\S+\\s+\\S+\\s+(\\S+)\$" $deck - value($name)
+    }
+    set scale {meg *1e6 p *1e-12}
+    set r [expr [string map $scale $value(Rseed)]]
+    set c [expr [string map $scale $value(Cseed_rc)]]
+    set open [expr {$r * $c * log(2)}]
+    list [dict get $run status] [expr {$open > 27e-6 && $open < 30e-6}] \
+        [regexp -line {^optran 0 0 0 10n 30u 0$} $deck] \
+        [regexp -line {^Cseed\s+seed_c 0\s+0.2p$} $deck]
+} -result {0 1 1 1}
+
+test refuse-seedcap {a -seedcap below 0 or no capacitance fails} -body {
+    list [refusal [ideal seed_negative two_pole_45 -seedcap -1p]] \
+         [refusal [ideal seed_word two_pole_45 -seedcap large]]
+} -result {{loop: -seedcap -1p is negative} {loop: -seedcap large is no capacitance (a number with an optional f, p, n, u or m)}}
 
 # ---- pin load ----------------------------------------------------------------
 
@@ -538,7 +572,7 @@ test missing-variable {a run without SIGNOFF_NETLIST fails} -body {
 
 test missing-option {an unknown option fails} -body {
     refusal [ideal bad_option two_pole_45 -gain 2]
-} -result {loop: unknown option -gain (options: -gate, -out, -cell, -expect, -models, -reltol)}
+} -result {loop: unknown option -gain (options: -gate, -out, -cell, -expect, -models, -reltol, -seedcap)}
 
 # ---- failed simulation -----------------------------------------------------
 

@@ -12,7 +12,8 @@ namespace eval loop {
         -cell   bandgap \
         -expect 2 \
         -models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} \
-        -reltol {}]
+        -reltol {} \
+        -seedcap 0.2p]
 
     # bench nets of the cell's ports, as in the dc bench
     variable bench_nets {vdd vdd vss 0 vref vref}
@@ -172,7 +173,7 @@ proc loop::probe_lines {gate} {
 
 proc loop::check_names {netlist holder} {
     set nets [netlist::nets_of $netlist $holder]
-    foreach net {probe_drive probe_join probe_load} {
+    foreach net {probe_drive probe_join probe_load seed_c seed_on seed_top seed_rc} {
         if {$net in $nets} {
             error "subckt $holder already has a net $net"
         }
@@ -180,15 +181,17 @@ proc loop::check_names {netlist holder} {
     set names [lmap element [dict get $netlist subckts $holder elements] {
         lindex $element 1
     }]
-    foreach name {vprobe_drive vprobe_inject iprobe_inject vprobe_load} {
+    foreach name {vprobe_drive vprobe_inject iprobe_inject vprobe_load
+            sseed cseed vseed rseed cseed_rc eseed} {
         if {$name in $names} {
             error "subckt $holder already has an element $name"
         }
     }
 }
 
-# the netlist lines, gates moved onto probe_load and the probe added
-proc loop::cells_text {netlist holder devices gate} {
+# the netlist lines, gates moved onto probe_load and the probe added, with
+# the extra lines after the probe's
+proc loop::cells_text {netlist holder devices gate {extra {}}} {
     set ends [dict get $netlist subckts $holder ends]
     set text ""
     set index -1
@@ -201,7 +204,7 @@ proc loop::cells_text {netlist holder devices gate} {
             set body [join $words " "]
         }
         if {$index == $ends} {
-            append text [join [probe_lines $gate] \n]\n
+            append text [join [concat [probe_lines $gate] $extra] \n]\n
         }
         append text $body\n
     }
@@ -215,17 +218,50 @@ proc loop::load_capacitance {} {
     if {![info exists env(SIGNOFF_CLOAD)]} {
         return 10p
     }
-    set value [string trim $env(SIGNOFF_CLOAD)]
+    return [capacitance SIGNOFF_CLOAD [string trim $env(SIGNOFF_CLOAD)]]
+}
+
+# value as a SPICE capacitance, failing on an empty, negative or garbled one
+proc loop::capacitance {name value} {
     if {$value eq ""} {
-        error "SIGNOFF_CLOAD is set but empty"
+        error "$name is set but empty"
     }
     if {[string index $value 0] eq "-"} {
-        error "SIGNOFF_CLOAD $value is negative"
+        error "$name $value is negative"
     }
     if {![regexp -nocase {^\+?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?[fpnum]?f?$} $value]} {
-        error "SIGNOFF_CLOAD $value is no capacitance (a number with an optional f, p, n, u or m)"
+        error "$name $value is no capacitance (a number with an optional f, p, n, u or m)"
     }
     return $value
+}
+
+# The seed: a capacitor of -seedcap from the amplifier output to ground
+# behind a switch that a timer opens 28.5 us into the 30 us transient that
+# gives the operating point. The timer is an RC of 41.1 us from 0 V toward
+# 1 V, and the switch conducts while the rest to 1 V exceeds 0.5 V, which
+# ends at 41.1 us ln 2 = 28.5 us. ngspice holds every source at its value
+# of time 0 during that transient, so the timer is an RC and not a source
+# waveform. At the end the switch is open, and it stays open in the ac
+# runs, which linearise at the transient's last point: the timer node
+# sits at 0.518 V there. The capacitor carries no current at the
+# operating point, so the point is that of the cell. It slows the
+# start-up of the transient, which is why the transient is 30 us and not
+# the 20 us of the other benches: with 1 pF and 20 us, at ss_wcs and
+# 125 C with 0.1 pF on Vref, the start-up had not ended when the switch
+# opened, and the probe read the loop with its sign reversed.
+proc loop::seed_lines {seedcap} {
+    set lines {}
+    foreach {name nodes value} [list \
+            Sseed    "probe_drive seed_c seed_on 0" seed_switch \
+            Cseed    "seed_c 0" $seedcap \
+            Vseed    "seed_top 0" "dc 1" \
+            Rseed    "seed_top seed_rc" 41.1meg \
+            Cseed_rc "seed_rc 0" 1p \
+            Eseed    "seed_on 0 seed_top seed_rc" 1] {
+        lappend lines [format "%-14s %-25s %s" $name $nodes $value]
+    }
+    lappend lines ".model seed_switch sw vt=0.5 vh=0 ron=1 roff=1e15"
+    return $lines
 }
 
 proc loop::deck {netlist header site options cload} {
@@ -264,11 +300,17 @@ proc loop::deck {netlist header site options cload} {
         append text ".option reltol=$reltol\n"
     }
     append text \n
-    append text [cells_text $netlist $holder $devices $gate]\n
+    append text [cells_text $netlist $holder $devices $gate \
+        [seed_lines [dict get $options -seedcap]]]\n
 
-    # The operating point comes from a 20 us transient from the zero state
+    # The operating point comes from a 30 us transient from the zero state
     # (optran), because Newton meets a NaN in the npn13G2 self-heating
-    # network.
+    # network. A loop that oscillates never settles in that transient, and
+    # its end is then a point of the oscillation, not the operating point:
+    # without the compensation capacitor, at ff_bcs and -40 C, a loop whose
+    # margin at the operating point is -2.4 degrees gave +1.7 degrees
+    # there. The seed capacitor makes the amplifier output the dominant
+    # pole until 28.5 us, so that the loop settles (loop::seed_lines).
     append text [join [list \
         "Vdd    vdd   0     {vdd}" \
         "Xdut   [join $nets { }]  $cell" \
@@ -278,7 +320,7 @@ proc loop::deck {netlist header site options cload} {
         "* Both runs share one parse of the deck, so mismatch samples are" \
         "* drawn once, and only the ac magnitudes change between them." \
         ".control" \
-        "optran 0 0 0 10n 20u 0" \
+        "optran 0 0 0 10n 30u 0" \
         "ac $sweep" \
         "let vx = $drive" \
         "let vy = $load" \
@@ -435,6 +477,7 @@ proc loop::arguments {arguments} {
     if {$reltol ne "" && (![string is double -strict $reltol] || $reltol <= 0)} {
         error "-reltol must be a number above 0, not $reltol"
     }
+    capacitance -seedcap [dict get $result -seedcap]
     return $result
 }
 
