@@ -595,9 +595,15 @@ are not committed.
 ----------------------------------------
 
 **Model ranges.** The sg13_hv model card is valid for L from 0.45 to
-10 um, and every MOS device of the cells is within it: the longer devices
-of earlier revisions (XMTH 320 um, XMS1/2 32 um, XMCN 20 um, XMB, XMBP and
-XMBK 16 um) are series stacks of equal devices of at most 10 um.
+10 um, and every MOS device of the cells is within it. Of the longer
+devices of earlier revisions, XMTH (320 um), XMS1/2 (32 um) and XMCN
+(20 um) are series stacks of equal devices of at most 10 um. XMB, XMBP and
+XMBK (16 um) are single devices of 8 um and not stacks: XMB and XMBP are
+2 x 8 um, the W/L of the 4 x 16 um devices at half the area, so the nb and
+pb currents stay as they were, and XMBK is 4 x 8 um, for four times the
+pcas current (section 4.10). A stack would have kept their area. Their
+mismatch moves the bias currents of both halves of the amplifier together,
+and the mismatch runs of section 4.2 include it.
 ``make check-models`` (check/model_range.tcl) reads the L, W and Nx ranges
 from the headers of the kit's model cards, fails on any device outside
 them and on any setting of selft, and prints the kit parts it has no range
@@ -767,7 +773,7 @@ ff_bcs and 125 C, and the 15.5 dB suggest that the pair had lost its
 drain-source voltage.
 
 The well therefore sits on pcas, about 1.2 V below VDD, which restores most
-of the body effect and keeps the source-bulk voltage from 0.19 to 0.99 V
+of the body effect and keeps the source-bulk voltage from 0.15 to 0.96 V
 (section 4.9), and the upper ncas diode is a stack of two 10 um devices.
 On pb the least figure was 60.3 dB (ss_wcs, 125 C) and on pr 63.2 dB, over
 the five corners. With the well on pcas and the 1 um pcas devices of the
