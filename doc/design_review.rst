@@ -394,7 +394,8 @@ are listed below.
        sg13_hv model's 10 um; XMTH 3.19 V drain-source, XMCL 3.16 V
        gate-drain and XM1 1.93 V source-bulk against 3.0 and 1.6 V.
      - medium
-     - Series stacks of at most 10 um; XMCL fed from Vref; the pair's well
+     - Series stacks of at most 10 um (XMB, XMBP and XMBK single devices
+       of 8 um, bandgap datasheet, section 4.9); XMCL fed from Vref; the pair's well
        on pcas, 1.2 V below VDD, because on its tail the supply rejection
        fell to 51.4 dB (bandgap datasheet, section 4.10); the soa bench
        prints the least margin to the cards' ratings (section 4.9).
