@@ -46,9 +46,7 @@ proc kit_header {seed} {
 # filter, the opened amplifier settled with its cascodes off and the pass
 # gate near 0.2 V at both levels, because ncas comes from the replica.
 # With the kit's self-heating the solver finds no operating point here, so
-# each level is a 40 us transient that starts with the pass gate at 2.2 V
-# and the tail's gate pt at VDD, where the tail filter's capacitor to VDD
-# holds it at power-up.
+# each level is a 40 us transient that starts with the pass gate at 2.2 V.
 proc loop_sign {name swap} {
     global root folder
     set core [read_text [file join $root cells bandgap.spice]]
@@ -71,7 +69,7 @@ proc loop_sign {name swap} {
         ".param  vcore = 1.20"
         "Vforce  vref  0     {vcore}"
         "Xdut    vdd   0     vref  bandgap"
-        ".ic     v(xdut.pg)=2.2 v(xdut.pt)=3.3"
+        ".ic     v(xdut.pg)=2.2"
         ".control"
         "tran 10n 40u uic"
         "let pg_low = v(xdut.pg)\[length(v(xdut.pg)) - 1\]"

@@ -255,7 +255,7 @@ test deck-kit-pair {the kit pass device and its replica both move onto the probe
     }
     set probe [lsearch -all -inline -regexp [split $deck \n] {^[VI]probe_}]
     list [dict get $run status] $gates \
-        [regexp {\nVprobe_load[^\n]*\nSseed[^\n]*\n(?:[^\n]*\n){5}\.model seed_switch[^\n]*\n\.ends kit_amp\n} $deck] \
+        [regexp {\nVprobe_load[^\n]*\nSseed[^\n]*\n(?:[^\n]*\n){4}\.model seed_switch[^\n]*\n\.ends kit_amp\n} $deck] \
         [lmap line $probe {lrange $line 0 2}] \
         [dict exists $run figures pm_deg]
 } -result {0 {{XMP probe_load} {XMR probe_load}} 1 {{Vprobe_drive pg probe_drive} {Vprobe_inject probe_drive probe_join} {Iprobe_inject 0 probe_join} {Vprobe_load probe_join probe_load}} 1}

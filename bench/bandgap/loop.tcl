@@ -173,7 +173,7 @@ proc loop::probe_lines {gate} {
 
 proc loop::check_names {netlist holder} {
     set nets [netlist::nets_of $netlist $holder]
-    foreach net {probe_drive probe_join probe_load seed_c seed_on seed_top seed_rc} {
+    foreach net {probe_drive probe_join probe_load seed_c seed_top seed_rc} {
         if {$net in $nets} {
             error "subckt $holder already has a net $net"
         }
@@ -182,7 +182,7 @@ proc loop::check_names {netlist holder} {
         lindex $element 1
     }]
     foreach name {vprobe_drive vprobe_inject iprobe_inject vprobe_load
-            sseed cseed vseed rseed cseed_rc eseed} {
+            sseed cseed vseed rseed cseed_rc} {
         if {$name in $names} {
             error "subckt $holder already has an element $name"
         }
@@ -238,26 +238,25 @@ proc loop::capacitance {name value} {
 # The seed: a capacitor of -seedcap from the amplifier output to ground
 # behind a switch that a timer opens 28.5 us into the 30 us transient that
 # gives the operating point. The timer is an RC of 41.1 us from 0 V toward
-# 1 V, and the switch conducts while the rest to 1 V exceeds 0.5 V, which
-# ends at 41.1 us ln 2 = 28.5 us. ngspice holds every source at its value
-# of time 0 during that transient, so the timer is an RC and not a source
-# waveform. At the end the switch is open, and it stays open in the ac
-# runs, which linearise at the transient's last point: the timer node
-# sits at 0.518 V there. The capacitor carries no current at the
-# operating point, so the point is that of the cell. It slows the
-# start-up of the transient, which is why the transient is 30 us and not
-# the 20 us of the other benches: with 1 pF and 20 us, at ss_wcs and
-# 125 C with 0.1 pF on Vref, the start-up had not ended when the switch
-# opened, and the probe read the loop with its sign reversed.
+# 1 V. The switch sees the rest to 1 V (seed_top against seed_rc) and
+# conducts while it exceeds 0.5 V, which ends at 41.1 us ln 2 = 28.5 us.
+# ngspice holds every source at its value of time 0 during that transient,
+# so the timer is an RC and not a source waveform. At the end the switch
+# is open, and it stays open in the ac runs, which linearise at the
+# transient's last point: the rest to 1 V is 0.482 V there. The capacitor
+# carries no current at the operating point, so the point is that of the
+# cell. It slows the start-up of the transient, which is why the transient
+# is 30 us and not the 20 us of the other benches: with 1 pF and 20 us, at
+# ss_wcs and 125 C with 0.1 pF on Vref, the probe read the loop with its
+# sign reversed, as a point before the end of the start-up would give.
 proc loop::seed_lines {seedcap} {
     set lines {}
     foreach {name nodes value} [list \
-            Sseed    "probe_drive seed_c seed_on 0" seed_switch \
+            Sseed    "probe_drive seed_c seed_top seed_rc" seed_switch \
             Cseed    "seed_c 0" $seedcap \
             Vseed    "seed_top 0" "dc 1" \
             Rseed    "seed_top seed_rc" 41.1meg \
-            Cseed_rc "seed_rc 0" 1p \
-            Eseed    "seed_on 0 seed_top seed_rc" 1] {
+            Cseed_rc "seed_rc 0" 1p] {
         lappend lines [format "%-14s %-25s %s" $name $nodes $value]
     }
     lappend lines ".model seed_switch sw vt=0.5 vh=0 ron=1 roff=1e15"
