@@ -5,16 +5,15 @@
 .subckt bandgap_amp vdd vss inp inn vref pg nb pb pt ncas pcas
 
 * ---- input pair and tail ----------------------------------------------------
-* The pair's well sits on pcas, about 1.2 V below VDD. On VDD its
-* source-bulk voltage reached 1.93 V, over the 1.6 V of the model card; on
-* pcas it stays from 0.2 to 1.0 V over the corners. Tied to the tail, the
-* pair lost its body effect, the tail fell by 0.7 V, the folding nodes had
-* to sit near 0.6 V, and the supply rejection at 1 kHz fell to 51.4 dB at
-* ff_bcs and 125 C. Devices longer than the model's 10 um are series
-* stacks of equal devices, here and below.
+* The pair's well sits on pw, a bias from ground, so that the tail does not
+* follow the supply through the body effect. On pcas it did, and at 3.0 V
+* and 125 C the pair ran out of drain-source headroom. On VDD the
+* source-bulk voltage would exceed the 1.6 V of the model card. Devices
+* longer than the model's 10 um are series stacks of equal devices, here
+* and below.
 XMT     tail  pt    vdd   vdd   sg13_hv_pmos w=4u   l=8u  ng=1
-XM1     f1    inp   tail  pcas  sg13_hv_pmos w=80u  l=5u  ng=8
-XM2     f2    inn   tail  pcas  sg13_hv_pmos w=80u  l=5u  ng=8
+XM1     f1    inp   tail  pw    sg13_hv_pmos w=80u  l=5u  ng=8
+XM2     f2    inn   tail  pw    sg13_hv_pmos w=80u  l=5u  ng=8
 
 * ---- tail bias filter -------------------------------------------------------
 * The tail's gate pt follows pb through about 1.9 MOhm of rhigh (sixteen
@@ -41,10 +40,12 @@ XMC1    x1    ncas  f1    vss   sg13_hv_nmos w=4u   l=2u  ng=1
 XMC2    pg    ncas  f2    vss   sg13_hv_nmos w=4u   l=2u  ng=1
 
 * ---- PMOS cascoded load, wide-swing ---------------------------------------
+* The cascodes are wide so that their saturation voltage is small, because
+* at 125 C the load's source-gate voltage leaves little room for both.
 XML1    y1    x1    vdd   vdd   sg13_hv_pmos w=40u  l=8u  ng=4
 XML2    y2    x1    vdd   vdd   sg13_hv_pmos w=40u  l=8u  ng=4
-XMK1    x1    pcas  y1    vdd   sg13_hv_pmos w=4u   l=2u  ng=1
-XMK2    pg    pcas  y2    vdd   sg13_hv_pmos w=4u   l=2u  ng=1
+XMK1    x1    pcas  y1    vdd   sg13_hv_pmos w=16u  l=2u  ng=2
+XMK2    pg    pcas  y2    vdd   sg13_hv_pmos w=16u  l=2u  ng=2
 
 * ---- pass follower and its replica ------------------------------------------
 * Vref is a source, so its pole sits near gm/Cload, above the crossover for
@@ -77,13 +78,17 @@ XMBN    ncas  pr    vdd   vdd   sg13_hv_pmos w=1u   l=8u  ng=1
 XMCN_1  ncas  ncas  cn1   vss   sg13_hv_nmos w=1u   l=10u ng=1
 XMCN_2  cn1   ncas  ncs   vss   sg13_hv_nmos w=1u   l=10u ng=1
 XMCN0   ncs   ncs   vss   vss   sg13_hv_nmos w=4u   l=4u  ng=1
-* pcas also holds the input pair's well. From the forced zero state the
-* tail's rise lifted pcas through the well's junctions to 0.6 V above VDD,
-* the load cascodes stayed off until it came down, and Vref then peaked at
-* 2.29 V. With four times the current (1 um devices before) pcas comes
-* down within the start-up.
+* pcas splits the load's source-gate voltage between XML1 and XMK1, and
+* that voltage is least at 125 C.
 XMBK    pcas  nb    vss   vss   sg13_hv_nmos w=4u   l=8u  ng=1
-XMKP    pcas  pcas  vdd   vdd   sg13_hv_pmos w=4u   l=10u ng=1
+XMKP    pcas  pcas  vdd   vdd   sg13_hv_pmos w=11u  l=10u ng=2
+
+* ---- well of the input pair -------------------------------------------------
+* Two diodes from ground put pw near 2.1 V, so that the well keeps 0.5 to
+* 0.8 V above the tail and the tail does not follow the supply.
+XMBW    pw    pr    vdd   vdd   sg13_hv_pmos w=1u   l=8u  ng=1
+XMW1    pw    pw    pws   vss   sg13_hv_nmos w=1u   l=10u ng=1
+XMW2    pws   pws   vss   vss   sg13_hv_nmos w=1u   l=10u ng=1
 
 * ---- compensation -----------------------------------------------------------
 * The pass gate is the dominant pole. The capacitor goes to vss because the

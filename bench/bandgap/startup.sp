@@ -24,6 +24,7 @@ Rload  vref  0     1meg
 .ic v(xdut.pb)={vstart}  v(xdut.pcas)={vstart}  v(xdut.xamp.pr)={vstart}
 .ic v(xdut.xamp.x1)={vstart}  v(xdut.xstart.gpu)={vstart}
 .ic v(xdut.pg)=0  v(xdut.nb)=0  v(xdut.ncas)=0  v(xdut.xamp.ncs)=0  v(xdut.xstart.gpd)=0
+.ic v(xdut.xamp.pw)=0  v(xdut.xamp.pws)=0
 .ic v(xdut.core)=0  v(xdut.q1)=0  v(xdut.q2)=0  v(xdut.r23)=0
 
 * ---- Q1 branch current --------------------------------------------------------

@@ -64,7 +64,7 @@ datasheets "COBRIL matched primitives" and "COBRIL bandgap reference".
 | cells/ | SPICE schematics, one subcircuit per file |
 | layout/ | Magic Tcl generators, one cell per file, and shared procedures |
 | bench/ | ngspice benches, one folder per configuration |
-| design/ | the bandgap sizing study and the values it writes, review studies, the crossing configuration (run outside CI) |
+| design/ | the bandgap sizing study and the values it writes, review studies, the crossing configurations (run outside CI) |
 | check/ | the library's own layout checks |
 | signoff/ | configurations, copies of the locked specification, open items |
 | tests/ | tcltest suites, test inputs (cases/), planted faults (faults/) |
