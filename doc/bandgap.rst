@@ -19,7 +19,9 @@ Vref is the source of the pass follower, so the follower does not invert,
 and the R2/R3 junction goes to the inverting input of the first stage. The
 amplifier's tail and folding sinks are fed from a replica of the pass
 follower through a PMOS diode, so the block has a zero-current state, and
-nothing else biases the amplifier. The tail's gate takes that bias through
+nothing else biases the amplifier. The input pair's well sits on its own
+bias, two NMOS diodes from ground, so that the tail does not follow the
+supply through the body effect. The tail's gate takes that bias through
 an RC filter with its pole near 560 kHz, which the start-up shorts while it
 runs. The compensation capacitor, a MIM
 capacitor of 18 x 18 um (about 0.49 pF) from the pass gate to vss, makes the
@@ -60,9 +62,11 @@ pb      PMOS bias, diode of the replica's copy
 pt      PMOS tail gate, pb through the tail filter
 ncas    NMOS cascode bias
 pcas    PMOS cascode bias
+pw      well of the input pair (in the amplifier)
 pr      drain of the pass replica, a PMOS diode (in the amplifier)
 x1      gate of the PMOS load (in the amplifier)
 ncs     lower ncas diode (in the amplifier)
+pws     lower pw diode (in the amplifier)
 gpd     input of the start-up inverter (in the start-up)
 gpu     gate of the pull-up switch (in the start-up)
 inc     drain of the inverter under its cascode (in the start-up)
@@ -98,11 +102,11 @@ name    type   W (um)   L (um)   ng    role
 XMT     pmos   4        8        1     tail, gate on pt
 XRT     rhigh  0.5      16 x 40        tail filter resistor pb to pt, one meander
 XCT     cmim   10 x 10                 tail filter capacitor, pt to vdd
-XM1/2   pmos   80       5        8     input pair, bulk on pcas
+XM1/2   pmos   80       5        8     input pair, bulk on pw
 XMS1/2  nmos   12       4 x 8    2     folding sinks
 XMC1/2  nmos   4        2        1     NMOS cascodes
 XML1/2  pmos   40       8        4     cascoded load
-XMK1/2  pmos   4        2        1     load cascodes
+XMK1/2  pmos   16       2        2     load cascodes
 XMP     nmos   20       1        4     pass follower, drain on vdd
 XMR     nmos   2        1        1     pass replica, drain on pr
 XMPR    pmos   2        8        1     pr diode
@@ -114,7 +118,9 @@ XMBN    pmos   1        8        1     ncas current from pr
 XMCN    nmos   1        2 x 10   1     upper ncas diode
 XMCN0   nmos   4        4        1     lower ncas diode
 XMBK    nmos   4        8        1     pcas current
-XMKP    pmos   4        10       1     pcas diode, holds the pair's well
+XMKP    pmos   11       10       2     pcas diode
+XMBW    pmos   1        8        1     pw current from pr
+XMW1/2  nmos   1        10       1     two diodes in series, pw to vss
 XCC     cmim   18 x 18                 compensation, pass gate to vss
 ======  =====  =======  =======  ====  ==========================================
 
@@ -147,8 +153,8 @@ Fed from pb with a 0.6 pF capacitor, as in the current-buffer revision
 2 us late at power-up, the cascodes stayed off and nothing held the pass
 gate down. The input pair, sinks and loads are sized for the offset of
 section 4.3 and are those of the current-buffer revision. The pair's well
-sits on pcas, not on its tail, because with the well on the tail the
-folding nodes lost their headroom and the supply rejection fell to 51.4 dB
+sits on pw, neither on its tail, where the pair loses its body effect and
+the folding nodes their headroom, nor on a node that follows the supply
 (section 4.10). No bleed device feeds the
 bias: with one, the amplifier biased itself from the zero state and started
 the block without the start-up (section 4.5). The pull-up chain's gates sit
@@ -175,10 +181,11 @@ core node                       0.8370 V
 Q1 node and R2/R3 junction      0.5984 V
 Q2 node                         0.5434 V
 pass gate                       2.207 V
-tail                            1.498 V
+tail                            1.527 V
 folding nodes                   1.018 V
 ncas                            1.915 V
-pcas and the pair's well        2.019 V
+pcas                            2.270 V
+pair's well pw                  2.120 V
 tail gate pt and pb             2.104 V
 pass current                    9.99 uA
 replica current                 0.99 uA
@@ -186,11 +193,12 @@ Q1 branch current               2.88 uA
 tail current                    1.97 uA
 sink current (each)             1.63 uA
 pcas current (XMBK)             2.09 uA
+well bias current (XMBW)        0.52 uA
 start-up sense current          0.276 uA
 threshold current (XMTH)        0.046 uA
 clamp current (XMCL)            0.230 uA
 pull-up current                 0.6 fA
-supply current                  18.9 uA
+supply current                  19.4 uA
 ==============================  ==========
 
 The sense current is the start-up's copy of the Q1 current, set by the
@@ -206,20 +214,23 @@ the difference, 0.23 uA, from Vref into gpd (section 4.9).
 -----------
 
 The figures below come from the sign-off run of this revision
-(``signoff run signoff/bandgap.toml``, 2026-12-27, on a copy of the
-project with these cells), on the schematic. Vref and tc are at 27 C. The
-other columns are the least or greatest of -40, 27 and 125 C at each
-corner.
+(``signoff run signoff/bandgap.toml`` in ``.ci/run`` on a clean clone of
+the project, 2026-12-27), on the schematic. sf_bcs_low and ss_bcs_low
+are crossings at 3.0 V that the configuration adds to the five corners of
+the specification (section 4.7). Vref and tc are at 27 C. The other
+columns are the least or greatest of -40, 27 and 125 C at each corner.
 
-========  ====  ========  ==========  ========  =========  ========  ===========  ========
-corner    VDD   Vref (V)  tc (ppm/K)  Idd (uA)  PSRR (dB)  PM (deg)  settle (us)  Q1 (uA)
-========  ====  ========  ==========  ========  =========  ========  ===========  ========
-tt        3.3   1.2411    6.25        21.4      64.6       95.6      13.03        2.23
-ss_wcs    3.0   1.2476    23.38       19.5      63.3       94.5      15.46        2.03
-ff_bcs    3.6   1.2370    12.03       23.6      63.4       96.9      10.91        2.46
-sf        3.3   1.2411    6.22        21.4      64.7       95.4      12.67        2.23
-fs        3.3   1.2411    6.27        21.4      64.7       96.0      13.44        2.23
-========  ====  ========  ==========  ========  =========  ========  ===========  ========
+==========  ====  ========  ==========  ========  =========  ========  ===========  ========
+corner      VDD   Vref (V)  tc (ppm/K)  Idd (uA)  PSRR (dB)  PM (deg)  settle (us)  Q1 (uA)
+==========  ====  ========  ==========  ========  =========  ========  ===========  ========
+tt          3.3   1.2411    6.25        22.0      72.0       105.0     12.48        2.23
+ss_wcs      3.0   1.2476    23.32       20.1      71.9       101.4     15.26        2.03
+ff_bcs      3.6   1.2370    12.06       24.3      64.8       106.8     10.71        2.46
+sf          3.3   1.2411    6.22        22.0      70.8       104.9     12.55        2.23
+fs          3.3   1.2411    6.27        21.9      73.7       105.4     12.72        2.23
+sf_bcs_low  3.0   1.2370    12.51       24.0      73.0       104.3     13.02        2.46
+ss_bcs_low  3.0   1.2369    12.67       23.8      74.7       102.7     13.69        2.46
+==========  ====  ========  ==========  ========  =========  ========  ===========  ========
 
 Idd and settle are the greatest of the three temperatures, and PSRR, PM
 and the Q1 current (icore_min_ua) the least. Every binding row is met on
@@ -228,11 +239,9 @@ tc at most 50 ppm/K, Idd at most 40 uA, PSRR at least 60 dB, phase margin at
 least 45 degrees with 0.1 to 10 pF on Vref, settling within 20 us, at
 least 1 uA of Q1 current from 20 us to the end of both starts, Vref within
 1.18 to 1.30 V at the end of both starts and at most 1.5 V throughout them.
-The current-buffer revision had more supply rejection (70.1 to 80.7 dB)
-and less margin at 10 pF (58.3 to 72.2 degrees). Before the tail filter
-and the half-width follower of section 6 (attempt 5), the sign-off run of
-2026-12-26 gave 62.8 to 65.7 dB, 85.6 to 86.1 degrees, at most 13.95 us of
-settling and at most 22.7 uA.
+The least supply rejection is at ff_bcs and 125 C. The current-buffer
+revision had 70.1 to 80.7 dB and less margin at 10 pF (58.3 to 72.2
+degrees).
 
 4.2 Mismatch and the tempco attempts
 ------------------------------------
@@ -243,8 +252,8 @@ are summarized below.
 =====================  =========  =========  =========  ===================
 figure                 least      greatest   sigma      outside the limit
 =====================  =========  =========  =========  ===================
-Vref at 27 C (V)       1.2237     1.2575     0.0089     0 of 40
-tc (ppm/K)             6.11       34.47                 0 of 40 above 50
+Vref at 27 C (V)       1.2239     1.2568     0.0088     0 of 40
+tc (ppm/K)             6.43       38.03                 0 of 40 above 50
 =====================  =========  =========  =========  ===================
 
 vref_mc and tc_box_mc are met. npn13G2 saturation-current mismatch tilts
@@ -278,7 +287,8 @@ bipolar mismatch alone the lowest Vref over temperature had a sigma of
 9.6 mV, 1.5 times the study's figure, and two samples exceeded 50 ppm/K.
 The MOS mismatch alone gave 6.8 mV and the rppd mismatch alone 1.7 mV, and
 neither took any sample above 16 ppm/K. The cause of the larger bipolar
-share has not been found. Attempt 3 met the row with 13 ppm/K to spare, so no trim is
+share has not been found. The committed cells meet the row with 12 ppm/K
+to spare (38.03 ppm/K, sample 24, in the run of section 4.1), so no trim is
 needed. If the row is missed again (for instance after layout), trimming the
 PTAT gain (R2 or R3) at 27 C is the remedy, because it removes an error
 proportional to absolute temperature.
@@ -327,25 +337,28 @@ XCC at ff_bcs and -40 C on the committed cells. A seed of 1 pF with a
 20 us transient was tried first, on the cells with the 0.49 pF filter: at
 ss_wcs and 125 C with 0.1 pF the probe read the loop with its sign
 reversed, as a point before the end of the start-up would give, and with
-0.2 pF and 30 us the committed cells give 96.1 degrees there. On the committed cells without XCC, at ff_bcs and
--40 C with 10 pF, the bench prints -1.415 degrees (``signoff sim`` on a
-scratch copy, 2026-12-27), and with XCC at ss_wcs and 125 C with 0.1 pF
-96.064 degrees. The tests seed-open-in-ac (a seed as large as the
+0.2 pF and 30 us the committed cells give 97.3 degrees there. On the
+committed cells without XCC, at ff_bcs and -40 C with 10 pF, the bench
+prints -7.571 degrees (fault comp_cap_deleted of the sign-off run of
+section 4.1), and with XCC at ss_wcs and 125 C with 0.1 pF 97.345 degrees
+(the same run). The tests seed-open-in-ac (a seed as large as the
 capacitance at the amplifier output leaves the two-pole margin) and
 seed-timer (the switch opens in the last tenth of the transient) hold the
 seed. The margins from the sign-off run of
 section 4.1, with the bench's 10 pF, are listed below.
 
-========  ====================  ====================  ====================
-corner    PM (deg)              crossover (kHz)       T at 1 kHz (dB)
-          -40 / 27 / 125 C      -40 / 27 / 125 C      -40 / 27 / 125 C
-========  ====================  ====================  ====================
-tt        97.8 / 96.8 / 95.6    239 / 207 / 180       49.4 / 48.2 / 46.9
-ss_wcs    95.4 / 95.1 / 94.5    198 / 176 / 164       47.7 / 46.6 / 46.0
-ff_bcs    102.4 / 98.1 / 96.9   313 / 255 / 218       51.7 / 50.2 / 48.6
-sf        98.1 / 97.0 / 95.4    241 / 208 / 180       49.5 / 48.2 / 46.9
-fs        99.2 / 96.6 / 96.0    256 / 205 / 184       49.9 / 48.1 / 47.0
-========  ====================  ====================  ====================
+==========  =====================  ====================  ====================
+corner      PM (deg)               crossover (kHz)       T at 1 kHz (dB)
+            -40 / 27 / 125 C       -40 / 27 / 125 C      -40 / 27 / 125 C
+==========  =====================  ====================  ====================
+tt          114.9 / 107.6 / 105.0  319 / 224 / 194       50.1 / 48.1 / 46.8
+ss_wcs      109.4 / 103.4 / 101.4  261 / 184 / 158       48.8 / 46.5 / 45.2
+ff_bcs      117.5 / 111.4 / 106.8  363 / 286 / 245       51.2 / 50.0 / 48.8
+sf          111.7 / 111.1 / 104.9  271 / 258 / 194       49.4 / 48.9 / 46.9
+fs          113.2 / 108.3 / 105.4  576 / 228 / 197       52.0 / 48.2 / 46.9
+sf_bcs_low  112.3 / 107.8 / 104.3  321 / 269 / 229       50.9 / 49.7 / 48.3
+ss_bcs_low  113.3 / 105.8 / 102.7  335 / 256 / 219       50.8 / 49.4 / 48.0
+==========  =====================  ====================  ====================
 
 The compensation capacitor makes the pass gate the dominant pole, and the
 crossover is near gm1 β / (2π C_pg), where β is the share of Vref that
@@ -353,11 +366,10 @@ reaches the amplifier inputs. Vref is the follower's source, so its pole
 sits near gm_pass / (2π C_load). By hand, the 9.9 uA pass current in weak
 inversion gives gm_pass near 0.3 mS and puts that pole near 5 MHz with
 10 pF and higher with less, well above the crossover for any pin load of
-the row. The margin is
-nearly that of one pole. With the capacitor deleted (fault
-comp_cap_deleted of the sign-off run of section 4.1), the crossover rises
-to 2.46 to 3.48 MHz and the margin falls to -1.4 to 17.5 degrees, below
-zero at ff_bcs and -40 C. Before the tail filter, the amplifier's bias
+the row. With the capacitor deleted (fault comp_cap_deleted of the
+sign-off run of section 4.1), the crossover rises to 2.59 to 3.69 MHz and
+the margin falls to -7.6 to 2.5 degrees, below zero in 14 of the 21
+corner and temperature cases. Before the tail filter, the amplifier's bias
 followed the pass gate through the replica above the crossover, and that
 second path kept 59.5 to 73.7 degrees without the capacitor (section 6,
 attempts 3 and 5).
@@ -398,27 +410,29 @@ current exceeds XMTH's current, gpd falls, the switch turns off and the
 amplifier takes the pass gate. The sign-off run of section 4.1 gives the
 figures below (least or greatest of -40, 27 and 125 C).
 
-========  ==============  =====================  ==================
-corner    settle (us)     Q1 current (uA)        sense VCE peak (V)
-========  ==============  =====================  ==================
-tt        8.54 to 13.03   2.23 to 3.83           0.329
-ss_wcs    11.41 to 15.46  2.03 to 3.49           0.324
-ff_bcs    7.26 to 10.91   2.46 to 4.24           0.338
-sf        8.30 to 12.67   2.23 to 3.83           0.330
-fs        8.82 to 13.44   2.23 to 3.83           0.328
-========  ==============  =====================  ==================
+==========  ==============  =====================  ==================
+corner      settle (us)     Q1 current (uA)        sense VCE peak (V)
+==========  ==============  =====================  ==================
+tt          8.47 to 12.48   2.23 to 3.83           0.332
+ss_wcs      11.08 to 15.26  2.03 to 3.49           0.324
+ff_bcs      6.92 to 10.71   2.46 to 4.24           0.337
+sf          8.45 to 12.55   2.23 to 3.83           0.332
+fs          8.54 to 12.72   2.23 to 3.83           0.331
+sf_bcs_low  8.98 to 13.02   2.46 to 4.24           0.326
+ss_bcs_low  9.84 to 13.69   2.46 to 4.24           0.323
+==========  ==============  =====================  ==================
 
-The start-up sense npn13G2 peaks at 0.338 V of VCE, within its 1.6 V
+The start-up sense npn13G2 peaks at 0.337 V of VCE, within its 1.6 V
 rating. While the pull-up runs, gpu is low and XMSW shorts the tail
 filter, so that the tail current follows pb; once the sense releases the
-pull-up, gpu rises to VDD, XMSW opens and the filter takes over. The
-settling at ss_wcs is 1.5 us longer than before the filter and the
-half-width follower (13.95 us). With 0.49 pF in the filter the tail's gate
-lagged pb after the release, and it was 17.7 us (section 6, attempt 5). Vref and the supply current in both starts are in section 4.8.
+pull-up, gpu rises to VDD, XMSW opens and the filter takes over. With
+0.49 pF in the filter the tail's gate lagged pb after the release, and the
+settling at ss_wcs and 125 C was 17.7 us (section 6, attempt 5). Vref and
+the supply current in both starts are in section 4.8.
 
 With the start-up pull-up opened (fault startup_open), the least Q1
-current from 20 us to the end of the two starts stayed between -3.6 and
--1.9 nA at every corner and temperature (section 6). An earlier revision kept a bleed
+current from 20 us to the end of the two starts stayed between -1.3 and
+-0.5 nA at every corner and temperature (section 6). An earlier revision kept a bleed
 device on nb, and with it the block started from the forced zero state
 without the start-up at -40 and 27 C (2.88 uA at tt and 27 C), so the bleed
 was removed.
@@ -446,47 +460,67 @@ the comparison has not been made for it.
 The crossings of the plan were run outside CI on this revision with the
 configuration design/crossings/bandgap.toml, which adds the corners below
 to the sign-off configuration (``signoff sim design/crossings/bandgap.toml
-dc tempco startup soa --corner C --samples 0`` and ``signoff sim
+dc tempco psrr startup soa --corner C --samples 0`` and ``signoff sim
 design/crossings/bandgap.toml loop --corner C --at
 cload=0.1p,1p,3p,10p``, 2026-12-27, on a copy of the project). Vref is at
 the corner's temperature. The other columns are the worst of -40, 27 and
-125 C and, for the margin, of the four loads. The startup and loop benches
-run at the three temperatures of their rows, so slow_cold runs them at
-3.0 V with the slow models over the same three temperatures as ss_wcs.
+125 C and, for the margin, of the four loads. The startup, psrr and loop
+benches run at the three temperatures of their rows, so slow_cold runs
+them at 3.0 V with the slow models over the same three temperatures as
+ss_wcs.
 
-============  =======  ====  =====  ====  =====  ========  =======  =======  =======  ===========  ========  ========
-corner        process  res   hbt    VDD   T (C)  Vref (V)  tc       settle   Q1 (uA)  end (V)      peak (V)  PM (deg)
-                                                           (ppm/K)  (us)
-============  =======  ====  =====  ====  =====  ========  =======  =======  =======  ===========  ========  ========
-slow_cold     ss       wcs   wcs    3.0   -40    1.2448    23.38    15.46    2.03     1.245-1.250  1.263     92.8
-fast_hot_low  ff       bcs   bcs    3.0   125    1.2352    12.16    13.06    2.46     1.235-1.237  1.257     90.4
-sf_rbcs_hwcs  sf       bcs   wcs    3.3   27     1.2537    39.04    11.95    2.46     1.250-1.258  1.277     91.2
-sf_rwcs_hbcs  sf       wcs   bcs    3.3   27     1.2309    25.84    13.31    2.03     1.227-1.232  1.255     92.9
-fs_rbcs_hwcs  fs       bcs   wcs    3.3   27     1.2537    39.09    12.69    2.46     1.250-1.258  1.277     89.9
-fs_rwcs_hbcs  fs       wcs   bcs    3.3   27     1.2309    25.69    14.11    2.03     1.227-1.232  1.250     92.6
-============  =======  ====  =====  ====  =====  ========  =======  =======  =======  ===========  ========  ========
+============  =======  ====  =====  ====  =====  ========  =======  =======  =======  ===========  ========  ======  ========
+corner        process  res   hbt    VDD   T (C)  Vref (V)  tc       settle   Q1 (uA)  end (V)      peak (V)  PSRR    PM (deg)
+                                                           (ppm/K)  (us)                                     (dB)
+============  =======  ====  =====  ====  =====  ========  =======  =======  =======  ===========  ========  ======  ========
+slow_cold     ss       wcs   wcs    3.0   -40    1.2448    23.32    15.26    2.03     1.245-1.250  1.253     71.9    87.5
+fast_hot_low  ff       bcs   bcs    3.0   125    1.2351    12.26    12.57    2.46     1.235-1.237  1.243     74.9    87.6
+sf_rbcs_hwcs  sf       bcs   wcs    3.3   27     1.2537    38.85    11.97    2.46     1.250-1.258  1.261     72.1    87.9
+sf_rwcs_hbcs  sf       wcs   bcs    3.3   27     1.2309    25.84    13.08    2.03     1.227-1.232  1.233     69.9    85.8
+fs_rbcs_hwcs  fs       bcs   wcs    3.3   27     1.2537    39.08    12.01    2.46     1.250-1.258  1.262     73.9    88.1
+fs_rwcs_hbcs  fs       wcs   bcs    3.3   27     1.2309    25.67    13.45    2.03     1.227-1.232  1.236     71.6    93.3
+============  =======  ====  =====  ====  =====  ========  =======  =======  =======  ===========  ========  ======  ========
 
 The capacitor corner follows the resistor corner in each crossing. The end
 column gives the range of Vref at the end of both starts. Every row that
-these benches measure is met at every crossing, with Idd from 15.7 to
-23.7 uA, with one exception: the loop bench's operating point at
-sf_rbcs_hwcs, 27 C and 1 pF stopped with a time step too small in the
+these benches measure is met at every crossing, with Idd from 16.2 to
+24.3 uA, with one exception: the loop bench's operating point at
+sf_rwcs_hbcs, -40 C and 10 pF stopped with a time step too small in the
 transient from the zero state, so that case has no margin (the other 11
-loads and temperatures of that crossing gave at least 91.2 degrees). It
-is a listed item. Before the tail filter the same happened at
-fast_hot_low, 27 C and 10 pF, which now gives a figure. The soa bench's
-saturation scan at the crossings names the same devices as section 4.9:
-XMK1 below 100 mV at 125 C in all six (least -86.0 mV, fast_hot_low;
-greatest 25.8 mV, slow_cold) and the input pair at
-48.2 mV at slow_cold and 125 C and below 100 mV at fast_hot_low (48.4 mV)
-and sf_rbcs_hwcs (63.9 mV) at 125 C. No corner was added to the sign-off
-configuration. The highest tc, 39.1 ppm/K, is at bcs resistors against wcs
-bipolars, as the plan expected. On the current-buffer revision the start-up
-was also run with an adverse amplifier offset of three sigma (+1.62 and
--1.62 mV in series with the non-inverting input, in scratch copies not
-committed) at ss_wcs, ff_bcs, slow_cold and fast_hot_low, and started in
-every case with at least 1.93 uA of Q1 current; that run has not been
-repeated on the pass follower.
+loads and temperatures of that crossing gave at least 85.8 degrees). It
+is a listed item. The soa bench's saturation scan at the crossings keeps
+every listed device above 100 mV but XMK1 at fast_hot_low and 125 C
+(89.0 mV) and XML1 and XML2 at -40 C at slow_cold, sf_rwcs_hbcs and
+fs_rwcs_hbcs (94.7 to 95.6 mV); the input pair keeps at least 130.0 mV
+(sf_rbcs_hwcs, 125 C). The highest tc,
+39.1 ppm/K, is at bcs resistors against wcs bipolars, as the plan expected.
+
+The sign-off configuration itself holds two crossings at 3.0 V, sf_bcs_low
+and ss_bcs_low (section 4.1), because the amplifier's headroom is least
+there. Every combination of the MOS (tt, ss, ff, sf, fs), resistor and
+bipolar (typical, bcs, wcs) corners at 3.0 V and 125 C, 45 in all, was run
+once outside CI with the psrr and soa benches, the capacitor corner
+following the resistor corner (``signoff sim
+design/crossings/bandgap_hot_low.toml psrr soa --corner hot_low --at
+temp=125 -D mos=M -D res=R -D hbt=H``, 2026-12-27, on a copy of the
+project). Every combination meets psrr_1k, and the least figures are
+listed below.
+
+============================  ===========  ============================
+figure                        least        where (MOS, res, hbt)
+============================  ===========  ============================
+PSRR at 1 kHz                 71.6 dB      sf, wcs, wcs
+XM1 saturation margin         119.5 mV     sf, bcs, bcs
+XMK1 saturation margin        88.7 mV      ff, bcs, wcs
+XML1/XML2 saturation margin   128.8 mV     ff, wcs, bcs
+============================  ===========  ============================
+
+The greatest PSRR is 76.4 dB (fs, bcs, bcs). On the current-buffer
+revision the start-up was also run with an adverse amplifier offset of
+three sigma (+1.62 and -1.62 mV in series with the non-inverting input, in
+scratch copies not committed) at ss_wcs, ff_bcs, slow_cold and
+fast_hot_low, and started in every case with at least 1.93 uA of Q1
+current; that run has not been repeated on the pass follower.
 
 4.8 Pin load and start-up peak
 ------------------------------
@@ -507,18 +541,19 @@ cload=15p,20p`` (2026-12-27, scratch copy of the project) for 15 and
 =========  ==========  ==========  ==========  ==========  ==========  ==========
 corner     0.1 pF      1 pF        3 pF        10 pF       15 pF       20 pF
 =========  ==========  ==========  ==========  ==========  ==========  ==========
-tt         92.1        93.3        93.6        95.6        93.5        91.6
-ss_wcs     93.4        94.0        92.8        94.5        92.5        90.3
-ff_bcs     89.8        90.3        96.1        96.9        94.9        90.2
+tt         89.3        94.6        100.0       105.0       98.8        80.1
+ss_wcs     87.5        94.6        99.6        101.4       102.3       91.2
+ff_bcs     88.4        91.8        98.1        106.8       87.7        69.8
 =========  ==========  ==========  ==========  ==========  ==========  ==========
 
-ff_bcs is the worst corner, with 89.8 degrees at 0.1 pF and -40 C, and no
-load from 0.1 to 20 pF moves the least margin of a corner by more than 7
-degrees. At ff_bcs with 15 and 20 pF at -40 and 27 C the loop gain rises
-above unity again after its first crossover (with 20 pF at -40 C it
-crosses down at 229 kHz, up at 479 kHz and down at 1.26 MHz), and the
-bench prints the crossing of least margin, at 0.88 to 1.26 MHz. Before the tail filter and
-the half-width follower the margins were 81.0 to 88.0 degrees. The current-buffer
+Over the row's loads the least margin is 87.5 degrees (ss_wcs, 0.1 pF,
+-40 C), and over the seven corners of section 4.1 it is 86.1 degrees
+(sf_bcs_low, 0.1 pF, -40 C). With 15 and 20 pF the loop gain rises above
+unity again after its first crossover in 15 of the 18 cases, and the bench
+prints the crossing of least margin, between 0.76 and 1.50 MHz in all but
+one case (ss_wcs, 20 pF, 125 C, where the first crossing at 137 kHz has the
+least margin). The least margin there is 69.8 degrees (ff_bcs, 20 pF,
+-40 C, at 1.50 MHz). The current-buffer
 revision gave 41.6, 30.2, 37.3, 64.3, 71.5 and -247.0 degrees at tt for the
 same loads. The pass gate was made the dominant pole, rather than the pin
 load diluted by a capacitor inside the cell, because the current buffer's
@@ -532,15 +567,17 @@ highest value in each run (vref_peak_v) and the peak supply current
 end of each run. The sign-off run of section 4.1 gives the start-up figures
 below, as the least or greatest of -40, 27 and 125 C and of both runs.
 
-========  ==============  ===============  ==================
-corner    Vref end (V)    Vref peak (V)    supply peak (uA)
-========  ==============  ===============  ==================
-tt        1.240 to 1.241  1.253 to 1.260   20 to 26
-ss_wcs    1.245 to 1.250  1.256 to 1.263   18 to 20
-ff_bcs    1.235 to 1.237  1.251 to 1.263   21 to 30
-sf        1.240 to 1.241  1.253 to 1.261   20 to 27
-fs        1.240 to 1.241  1.253 to 1.259   20 to 26
-========  ==============  ===============  ==================
+==========  ==============  ===============  ==================
+corner      Vref end (V)    Vref peak (V)    supply peak (uA)
+==========  ==============  ===============  ==================
+tt          1.240 to 1.241  1.240 to 1.245   19 to 22
+ss_wcs      1.245 to 1.250  1.246 to 1.253   18 to 20
+ff_bcs      1.235 to 1.237  1.237 to 1.242   22 to 25
+sf          1.240 to 1.241  1.240 to 1.244   19 to 23
+fs          1.240 to 1.241  1.242 to 1.246   19 to 22
+sf_bcs_low  1.235 to 1.237  1.237 to 1.239   20 to 24
+ss_bcs_low  1.235 to 1.237  1.236 to 1.239   20 to 24
+==========  ==============  ===============  ==================
 
 The pull-up raises the pass gate at a rate set by its current and the
 compensation capacitor, so Vref comes up under the loop's control and the
@@ -601,7 +638,7 @@ devices of earlier revisions, XMTH (320 um), XMS1/2 (32 um) and XMCN
 XMBK (16 um) are single devices of 8 um and not stacks: XMB and XMBP are
 2 x 8 um, the W/L of the 4 x 16 um devices at half the area, so the nb and
 pb currents stay as they were, and XMBK is 4 x 8 um, for four times the
-pcas current (section 4.10). A stack would have kept their area. Their
+pcas current of the first revision. A stack would have kept their area. Their
 mismatch moves the bias currents of both halves of the amplifier together,
 and the mismatch runs of section 4.2 include it.
 ``make check-models`` (check/model_range.tcl) reads the L, W and Nx ranges
@@ -643,29 +680,30 @@ for the stretch row soa_margin. It writes the ten worst devices
 (soa_worst.txt), the least margin of each rating (soa_ratings.txt) and the
 saturation scan
 (saturation.txt) to its run folder. The least margin of each rating over the
-five corners and three temperatures of the sign-off run of section 4.1 is
+seven corners and three temperatures of the sign-off run of section 4.1 is
 listed below.
 
 =======  ===========  ==============  ===============
 rating   least (mV)   device          where
 =======  ===========  ==============  ===============
 VDS      222.5        XMPN            ff_bcs, 125 C
-VGS      635.3        XMPU_12         ff_bcs, 125 C
+VGS      635.2        XMPU_12         ff_bcs, 125 C
 VGD      635.3        XMPU_12         ff_bcs, 125 C
 VGB      544.3        XMINC           ff_bcs, -40 C
-VSB      -73.0        XMINC           ff_bcs, -40 C
+VSB      -74.4        XMINC           ff_bcs, -40 C
 VDB      -2000.0      XMP             ff_bcs, -40 C
 VCE      895.5        Q1 unit         ss_wcs, -40 C
 VBE      895.5        Q1 unit         ss_wcs, -40 C
-VBC      4556.3       XQS_1           ss_wcs, -40 C
+VBC      4548.3       XQS_1           ss_bcs_low, -40 C
 =======  ===========  ==============  ===============
 
 The devices of the review are within their ratings at every corner and
-temperature: XMTH's top device sees at most 2.28 V drain-source (ff_bcs,
--40 C; 3.54 V before the stack), XMCL at most 0.48 V gate-drain (3.16 V
-from VDD), and the input pair 0.15 to 0.96 V source-bulk (1.93 V with the
-well on VDD), read from the operating points of the psrr decks of the same
-run (scratch runs of those decks with node prints, 2026-12-27). The
+temperature of section 4.1: XMTH's top device sees at most 2.28 V
+drain-source (ff_bcs, -40 C; 3.54 V before the stack), XMCL at most
+0.48 V gate-drain (3.16 V from VDD), and the input pair 0.43 to 0.86 V
+source-bulk and 1.03 to 1.21 V drain-bulk, read from the psrr deck's
+operating point with node prints at the seven corners and three
+temperatures (scratch runs of the committed cells, 2026-12-27). The
 pair's source-bulk voltage is positive in every case, so the well never
 forward-biases the sources at the operating point. The inverter XMIN sees
 1.60 to 1.67 V at ff_bcs under its cascode, where it held the whole supply.
@@ -683,14 +721,15 @@ Two ratings stay exceeded, and the devices are named here:
   inverter output while the pull-up is off), XMC1 and XMC2 (the load
   side of the folded cascode), XMR, XMBP and XMBK (drains on PMOS diodes
   near VDD), XMTH's top device, XMPN and XMT (PMOS drains more than 1.6 V
-  below VDD) and, in some cases, the upper ncas diode exceed it. soa_margin
+  below VDD), the upper pw diode XMW1 (drain on pw, near 2.1 V) and, in
+  some cases, the upper ncas diode exceed it. soa_margin
   is therefore negative at every corner (-2000 to -1400 mV); it is a stretch
   row and gates nothing. Whether the kit means this rating for the
   drain-bulk junction of its 3.3 V devices was not settled here.
 * **VSB of XMINC, 1.6 V, ff_bcs.** The inverter cascode's gate is on pb,
   which sits near VDD in the zero state, when the inverter must pull gpu
   down. At the operating point XMINC carries only leakage, and its source
-  rises to pb less a threshold, 1.673 V at ff_bcs and -40 C (73 mV over)
+  rises to pb less a threshold, 1.674 V at ff_bcs and -40 C (74 mV over)
   and 1.601 V at 125 C (1 mV over). A lower gate node would leave the inverter off in
   the zero state; a small device holding inc down was not tried.
 
@@ -703,24 +742,23 @@ operating point (its gate on the core node holds the sense's collector
 near 0.3 V) and is not listed. The least margin of each listed device in
 the sign-off run of section 4.1 is below 100 mV only for these:
 
-========  ===========  ===========================  =========================
-device    least (mV)   where                        cases below 100 mV
-========  ===========  ===========================  =========================
-XMK1      -89.8        ff_bcs, 125 C                the five corners at 125 C
-XM1/XM2   48.2         ss_wcs, 125 C                ss_wcs and sf at 125 C
-========  ===========  ===========================  =========================
+==========  ===========  ===========================  ====================
+device      least (mV)   where                        cases below 100 mV
+==========  ===========  ===========================  ====================
+XMK1        86.8         ff_bcs, 125 C                that case only
+XML1/XML2   94.7         ss_wcs, -40 C                that case only
+==========  ===========  ===========================  ====================
 
-Every other listed device keeps at least 166 mV (XMK2 at ss_wcs and
-125 C; XML1 and XML2 keep 180 mV at ss_wcs and -40 C, 54 mV there before
-pcas was lowered). XMK1, the load cascode on the diode side, shares the
-load's gate-source voltage with XML1, whose margin pcas was set to keep,
-and at 125 C there is not room for both. The supply rejection in those
-cases stays at least 63.3 dB and the phase margin at least 94.5 degrees.
-The input pair's 48.2 mV at ss_wcs and 125 C (90.1 mV at sf and 125 C)
-comes from the folding nodes near 1 V, which the supply rejection needs
-(section 4.10), and from the tail current, 17 % higher with the
-half-width replica (1.97 against 1.68 uA at tt and 27 C, section 3); it
-was 81.7 mV before, in that case only.
+Every other listed device keeps at least 119.5 mV (XM1 at sf_bcs_low and
+125 C). XMK1, the load cascode on the diode side, shares the load's
+source-gate voltage with XML1, and that voltage is least at 125 C. pcas
+(XMKP 11 x 10 um) splits it so that XMK1 keeps its margin at 125 C and
+XML1 at -40 C, and the cascodes are 16 um wide for a small saturation
+voltage. The input pair's headroom is least where the Q1 node is lowest
+(bcs bipolars and resistors at 125 C) and the folding nodes highest (slow
+NMOS). Over every combination of the MOS, resistor and bipolar corners at
+3.0 V and 125 C the pair keeps at least 119.5 mV and XMK1 at least
+88.7 mV (section 4.7).
 
 **Start-up draw.** The clamp XMCL carries the sense current less XMTH's
 current, 0.23 uA at tt and 27 C, so that gpd stays near 0.3 V and the sense
@@ -733,60 +771,34 @@ so it stays.
 4.10 The pair's well and the supply rejection
 ---------------------------------------------
 
-The review asked for the input pair's well on its source node, the tail.
-With the well there, the stacks of section 4.9 and the kit's self-heating,
-a sign-off run of an intermediate step (scratch copy, 2026-12-26) met
-every binding row but psrr_1k, which fell to 62.7, 58.2 and 51.4 dB at
-ff_bcs and -40, 27 and 125 C (63.1 dB at tt and 125 C). The loop gain at
-1 kHz was unchanged (47.1 dB at ff_bcs and 125 C, against 47.7 dB before),
-so the supply reached the pass gate more strongly. Without body effect the
-pair's tail sat only a source-gate voltage above the Q1 node (0.93 V at
-ff_bcs and 125 C, 1.66 V with the well on VDD), and the folding nodes had
-to sit near 0.61 V below it. The scratch runs below (``signoff sim
-signoff/bandgap.toml psrr`` on copies of the project, 2026-12-26) show that
-the rejection follows the folding nodes' level, not the well as such:
+The input pair's well sits on pw, the top of two NMOS diodes in series
+(XMW1 and XMW2, 1 x 10 um each) that XMBW feeds with about 0.5 uA from the
+replica's diode pr. Like the tail, which sits one source-gate voltage above
+the Q1 node, pw is referred to ground, so neither moves with the supply.
+At the seven corners and three temperatures of section 4.1, pw lies from
+2.01 to 2.30 V and the well from 0.43 to 0.86 V above the tail (section
+4.9). The lower bound of pw is set by the tail at -40 C, where it is
+highest (1.74 V at ss_bcs_low), and the upper bound by XMBW, which needs
+its drain-source voltage at 3.0 V.
 
-======================================================  ==============  =====================
-change from that step                                   folding nodes   PSRR at ff_bcs (dB)
-                                                        at 125 C (V)    -40 / 27 / 125 C
-======================================================  ==============  =====================
-none (well on the tail, upper ncas diode 1 x 2 um)      0.61            62.7 / 58.2 / 51.4
-well on VDD                                             0.61            61.5 / 58.4 / 51.9
-well on VDD, upper ncas diode 1 x 8 um                  0.78            - / - / 57.4
-well on VDD, upper ncas diode 2 x 10 um                 0.95 at 27 C    67.0 / 66.1 / no op
-well on the tail, upper ncas diode 2 x 10 um            not read        71.2 / 68.1 / 15.5
-well on pcas, upper ncas diode 2 x 10 um                0.96            66.1 / 65.3 / 63.3
-======================================================  ==============  =====================
+The well must sit neither on its tail nor on a node that follows the
+supply. On the tail the pair loses its body effect, so the tail sits only
+a source-gate voltage above the Q1 node and the folding nodes must sit
+near 0.6 V. In an earlier revision that cost supply rejection at ff_bcs
+and 125 C (51.4 dB with the folding nodes at 0.61 V, 63.3 dB at 0.96 V,
+``signoff sim`` on scratch copies, 2026-12-26), and the folding nodes
+therefore sit near 1 V, held by the ncas stack. On VDD the source-bulk
+voltage exceeds the 1.6 V rating. On pcas, a PMOS diode below VDD, the
+body effect moves the tail with the supply, so the pair's drain-source
+voltage falls with the supply, and at 3.0 V and 125 C, where the Q1 node
+is lowest (bcs bipolars and resistors) and the folding nodes are highest
+(slow NMOS), the pair reaches the edge of triode and the supply rejection
+falls below 60 dB.
 
-Restoring other changes of this revision one at a time did not move the
-125 C figure by more than 1.3 dB: XMKP at 2 x 10 um, NMOS cascodes of
-4 x 4, 4 x 8, 8 x 8 or 2 x 10 um, and a tail source of twice the length.
-Splitting the supply by device group at ff_bcs and 125 C (a 0 V source with
-the ac stimulus in the supply pins of one group at a time) put the
-difference in the PMOS load and its cascodes, -50.6 dB alone against
--66.9 dB on the revision before, with the other groups largely cancelling
-each other; the mechanism behind the dependence on the folding nodes was
-not pinned down further. "No op" is a transient operating point that
-stopped with a time step too small. With the well on the tail and the
-taller ncas the folding nodes were not read; the tail sits near 0.93 V at
-ff_bcs and 125 C, and the 15.5 dB suggest that the pair had lost its
-drain-source voltage.
-
-The well therefore sits on pcas, about 1.2 V below VDD, which restores most
-of the body effect and keeps the source-bulk voltage from 0.15 to 0.96 V
-(section 4.9), and the upper ncas diode is a stack of two 10 um devices.
-On pb the least figure was 60.3 dB (ss_wcs, 125 C) and on pr 63.2 dB, over
-the five corners. With the well on pcas and the 1 um pcas devices of the
-step before, the sign-off run of that step (scratch copy) missed
-startup_peak: from the forced zero state the tail's rise lifted pcas
-through the well's junctions to 0.6 V above VDD, the load cascodes stayed
-off for about 6 us, and Vref peaked at 2.29 V (ff_bcs, -40 C; 10 of 30
-cases above 1.5 V). On pr the peak was 1.54 V (ff_bcs, 27 C). Four times
-the pcas current (XMKP 4 x 10 um, XMBK 4 x 8 um, the same ratio) brought
-the peak to 1.251 V at most, at 1.34 uA more supply current, and a separate
-well-bias branch of twice the pcas current gave 1.253 V in the four cases
-run (tt and ff_bcs, -40 and 27 C); the first needs no new net and was
-taken.
+With the well on pw the sign-off run of section 4.1 gives 64.8 to 77.3 dB,
+least at ff_bcs and 125 C, and the psrr bench gives 71.6 to 76.4 dB at
+3.0 V and 125 C over every combination of the MOS, resistor and bipolar
+corners (section 4.7).
 
 5 Simulation settings
 =====================
@@ -869,21 +881,20 @@ sign-off run of section 4.1 caught all six.
 ==========================  ======================================  ============  =====================================
 fault                       patch                                   row           figure under the fault
 ==========================  ======================================  ============  =====================================
-r2_missized                 R2 of 11 units instead of 9             tc_box        291.1 to 326.9 ppm/K
+r2_missized                 R2 of 11 units instead of 9             tc_box        291.1 to 328.3 ppm/K
 r2_missized_vref            the same                                vref_27c      1.135 to 1.145 V
-hbt_ratio_1to1              36 Q2 units, as Q1, the rest dummies    vref_27c      0.722 to 0.899 V
-startup_open                pull-up switch drain on its own net     zero_state    -3.6 to -1.9 nA of Q1 current
-comp_cap_deleted            XCC removed                             phase_margin  -1.4 to 17.5 degrees
-comp_cap_deleted_settling   the same                                settling      8.7 to 59.0 us
+hbt_ratio_1to1              36 Q2 units, as Q1, the rest dummies    vref_27c      0.725 to 0.767 V
+startup_open                pull-up switch drain on its own net     zero_state    -1.3 to -0.5 nA of Q1 current
+comp_cap_deleted            XCC removed                             phase_margin  -7.6 to 2.5 degrees
+comp_cap_deleted_settling   the same                                settling      59.0 us
 ==========================  ======================================  ============  =====================================
 
 Each figure is the range over the corners (and temperatures, where the
-row has them). Without XCC, Vref did not settle within the 60 us run at
-ff_bcs at -40 and 27 C, and settled within 18.3 us in the other 13
-cases. With Q1 of four units, equal counts left the core without a
+row has them). Without XCC, Vref did not settle within the 60 us run in
+any of the 21 cases. With Q1 of four units, equal counts left the core without a
 settled state at ss_wcs and the hbt_ratio_1to1 entry without a value there.
 With Q1 of 36 units every corner has an operating point, and the entry is
-caught at all five. The test fault-hbt-ratio applies the same patch at tt.
+caught at all seven. The test fault-hbt-ratio applies the same patch at tt.
 
 Before the folding sinks were stacked, the loop kept only 21 to 35
 degrees without the capacitor, and Vref rang past 20 us at ff_bcs. With

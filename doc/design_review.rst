@@ -338,7 +338,7 @@ form of the first review.
 4 Review of the bandgap schematic
 =================================
 
-Findings 20 to 22, 24, 25, 29 and 30 come from simulations of the bandgap
+Findings 20 to 22, 24, 25 and 29 to 31 come from simulations of the bandgap
 schematic at the locked corners, the crossings and several pin loads
 (Design review of the architecture, Review of the bandgap schematic). They
 are listed below.
@@ -395,24 +395,25 @@ are listed below.
        gate-drain and XM1 1.93 V source-bulk against 3.0 and 1.6 V.
      - medium
      - Series stacks of at most 10 um (XMB, XMBP and XMBK single devices
-       of 8 um, bandgap datasheet, section 4.9); XMCL fed from Vref; the pair's well
-       on pcas, 1.2 V below VDD, because on its tail the supply rejection
-       fell to 51.4 dB (bandgap datasheet, section 4.10); the soa bench
+       of 8 um, bandgap datasheet, section 4.9); XMCL fed from Vref; the
+       pair's well on pw, two NMOS diodes from ground, neither on its tail
+       nor on a node that follows the supply (bandgap datasheet, section
+       4.10); the soa bench
        prints the least margin to the cards' ratings (section 4.9).
      - ``make check-models`` and its tests (model_range.test), the soa
        bench's tests (soa.test), and soa_margin in ``signoff run
        signoff/bandgap.toml`` (2026-12-27, scratch copy of the committed
        cells): XMTH's top device at most 2.28 V, XMCL at most 0.48 V, the
-       pair 0.15 to 0.96 V.
+       pair 0.43 to 0.86 V.
      - lengths and the listed devices met on the schematic; soa_margin
        -2000 to -1400 mV, from the drain-bulk rating as the card writes it
-       and XMINC's source-bulk voltage (73 mV over at ff_bcs), both named
+       and XMINC's source-bulk voltage (74 mV over at ff_bcs), both named
        in the datasheet, section 4.9; with the sinks stacked the loop kept
        59.5 degrees without XCC and the comp_cap_deleted entries went
        uncaught, and with the tail filter that the start-up bypasses and
        the half-width pass follower (datasheet, section 6, attempt 5) both
-       are caught again in the same run (-1.4 to 17.5 degrees and
-       8.7 to 59.0 us of settling without XCC), met on the schematic
+       are caught again in the same run (-7.6 to 2.5 degrees and
+       59.0 us of settling without XCC), met on the schematic
    * - 25
      - Self-heating off in the schematic only: every npn13G2 carried
        selft = 0, which the extracted netlist will not carry, and with the
@@ -441,7 +442,14 @@ are listed below.
        ss_wcs and -40 C.
      - low
      - pcas lowered (XMKP weaker against XMBK).
-     - the soa bench's saturation scan in the same sign-off run: XML1 and
-       XML2 at least 158 mV.
-     - met; XMK1 below 100 mV at 125 C and the pair at 82 mV at ss_wcs and
-       125 C are named in the datasheet, section 4.9
+     - the soa bench's saturation scan in the sign-off run of 2026-12-27:
+       XML1 and XML2 at least 94.7 mV (ss_wcs, -40 C).
+     - met; XMK1 at 86.8 mV (ff_bcs, 125 C) is the least, named in the
+       datasheet, section 4.9
+   * - 31
+     - PSRR 46.9 dB at 3.0 V and 125 C, sf with bcs passives: the pair's
+       well on pcas moved the tail with the supply.
+     - high
+     - Well on pw, biased from ground.
+     - corners sf_bcs_low and ss_bcs_low
+     - met on the schematic
