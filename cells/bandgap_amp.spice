@@ -84,8 +84,8 @@ XMBK    pcas  nb    vss   vss   sg13_hv_nmos w=4u   l=8u  ng=1
 XMKP    pcas  pcas  vdd   vdd   sg13_hv_pmos w=11u  l=10u ng=2
 
 * ---- well of the input pair -------------------------------------------------
-* Two diodes from ground put pw near 2.1 V, so that the well keeps 0.5 to
-* 0.8 V above the tail and the tail does not follow the supply.
+* Two diodes from ground put pw near 2.1 V, so that the well keeps 0.4 to
+* 0.9 V above the tail and the tail does not follow the supply.
 XMBW    pw    pr    vdd   vdd   sg13_hv_pmos w=1u   l=8u  ng=1
 XMW1    pw    pw    pws   vss   sg13_hv_nmos w=1u   l=10u ng=1
 XMW2    pws   pws   vss   vss   sg13_hv_nmos w=1u   l=10u ng=1
