@@ -754,11 +754,9 @@ Every other listed device keeps at least 119.5 mV (XM1 at sf_bcs_low and
 source-gate voltage with XML1, and that voltage is least at 125 C. pcas
 (XMKP 11 x 10 um) splits it so that XMK1 keeps its margin at 125 C and
 XML1 at -40 C, and the cascodes are 16 um wide for a small saturation
-voltage. The input pair's headroom is least where the Q1 node is lowest
-(bcs bipolars and resistors at 125 C) and the folding nodes highest (slow
-NMOS). Over every combination of the MOS, resistor and bipolar corners at
-3.0 V and 125 C the pair keeps at least 119.5 mV and XMK1 at least
-88.7 mV (section 4.7).
+voltage. Section 4.7 gives the margins of the pair, XMK1 and the loads
+over every combination of the MOS, resistor and bipolar corners at 3.0 V
+and 125 C, where the pair's headroom is least (section 4.10).
 
 **Start-up draw.** The clamp XMCL carries the sense current less XMTH's
 current, 0.23 uA at tt and 27 C, so that gpd stays near 0.3 V and the sense
@@ -776,10 +774,10 @@ The input pair's well sits on pw, the top of two NMOS diodes in series
 replica's diode pr. Like the tail, which sits one source-gate voltage above
 the Q1 node, pw is referred to ground, so neither moves with the supply.
 At the seven corners and three temperatures of section 4.1, pw lies from
-2.01 to 2.30 V and the well from 0.43 to 0.86 V above the tail (section
-4.9). The lower bound of pw is set by the tail at -40 C, where it is
-highest (1.74 V at ss_bcs_low), and the upper bound by XMBW, which needs
-its drain-source voltage at 3.0 V.
+2.01 to 2.30 V, and section 4.9 gives the well's height above the tail.
+The lower bound of pw is set by the tail at -40 C, where it is highest
+(1.74 V at ss_bcs_low), and the upper bound by XMBW, which needs its
+drain-source voltage at 3.0 V.
 
 The well must sit neither on its tail nor on a node that follows the
 supply. On the tail the pair loses its body effect, so the tail sits only
@@ -795,10 +793,9 @@ is lowest (bcs bipolars and resistors) and the folding nodes are highest
 (slow NMOS), the pair reaches the edge of triode and the supply rejection
 falls below 60 dB.
 
-With the well on pw the sign-off run of section 4.1 gives 64.8 to 77.3 dB,
-least at ff_bcs and 125 C, and the psrr bench gives 71.6 to 76.4 dB at
-3.0 V and 125 C over every combination of the MOS, resistor and bipolar
-corners (section 4.7).
+Sections 4.1 and 4.7 give the supply rejection with the well on pw, at the
+sign-off's corners and over every combination of the corners at 3.0 V and
+125 C.
 
 5 Simulation settings
 =====================
